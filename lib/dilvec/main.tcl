@@ -1,0 +1,45 @@
+namespace eval dilvec {
+    variable commands {
+        size       {size::run        "build/sizing.tcl and build/sizing_report.txt"}
+        schematics {xschem::run      "xschem schematics of every cell"}
+        benches    {bench::run       "ngspice benches of every cell"}
+    }
+}
+
+proc dilvec::usage {} {
+    variable commands
+    set lines [list "usage: dilvec COMMAND ?options?" ""]
+    foreach {name entry} $commands {
+        lappend lines [format "  %-12s %s" $name [lindex $entry 1]]
+    }
+    return [join $lines \n]
+}
+
+# Every command runs from the project's root and reports errors on stderr
+# with a non-zero exit, so that make and CI stop at the first failure.
+proc dilvec::main {root argv} {
+    variable commands
+    if {[llength $argv] == 0 || [lindex $argv 0] in {help -h --help}} {
+        puts [usage]
+        return [expr {[llength $argv] == 0}]
+    }
+    set name [lindex $argv 0]
+    if {![dict exists $commands $name]} {
+        puts stderr "dilvec: unknown command '$name'\n[usage]"
+        return 2
+    }
+    set handler [lindex [dict get $commands $name] 0]
+    if {[catch {${handler} $root {*}[lrange $argv 1 end]} message options]} {
+        if {[dict get $options -errorcode] eq "DILVEC"} {
+            puts stderr "dilvec $name: $message"
+        } else {
+            puts stderr "dilvec $name: internal error: [dict get $options -errorinfo]"
+        }
+        return 1
+    }
+    return 0
+}
+
+proc dilvec::fail {message} {
+    return -code error -errorcode DILVEC $message
+}

@@ -1,0 +1,53 @@
+# dilvec
+
+dilvec is the core of a 60 GHz, 5-bit vector-sum phase shifter on IHP SG13G2,
+and the Tcl tool that sizes it. An RC polyphase network splits the input into
+I and Q, a Gilbert-cell VGA of four npn13G2 pairs sums them with signed
+weights, and binary-weighted tail-current DACs with quadrant switches set the
+weights. The tool reads the design targets in design/phase_shifter.tcl,
+sizes every cell from its equations, writes the xschem schematics and the
+ngspice benches, and will write the trim table of I and Q codes for the 32
+states.
+
+## Commands
+
+On a fresh machine with the IHP kit under PDK_ROOT (/opt/pdk by default):
+
+| what | command |
+| --- | --- |
+| main job: size, schematics, netlists, layouts and benches from design/phase_shifter.tcl | `make` |
+| tests | `make test` |
+
+`make signoff` runs the sign-off after the main job. CI runs `bash .ci/run`,
+which installs what it uses, builds every view, runs the tests and the whole
+sign-off, and prints signoff/pending.
+
+## Tools
+
+The project needs xschem, Magic, KLayout with its Python module, ngspice,
+netgen, Tcl 8.6 with tcllib, and `signoff`, the installed sign-off command.
+signoff/phase_shifter.toml configures it. Only a last line of SIGNOFF PASS
+from `signoff run signoff/phase_shifter.toml` means signed off. Every item not
+met or not built yet is a row of signoff/pending.
+
+## Cells
+
+| cell | state |
+| --- | --- |
+| vga | sized, drawn and signed off for DRC, LVS and extraction |
+| polyphase, tail_dac, current_reference, base_bias, phase_shifter | not built yet (signoff/pending) |
+
+## Files
+
+| path | contents |
+| --- | --- |
+| bin/dilvec, lib/dilvec | the tool and its package, one file per subject |
+| design/phase_shifter.tcl | design targets |
+| xschem, netlist | schematics and their SPICE views, written by dilvec and xschem |
+| layout | Magic and KLayout scripts, one per cell |
+| benches | ngspice benches written by dilvec |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | tcltest files, with inputs in cases, fixtures and faults |
+| doc | design review and notes |
+
+build/ holds everything made from these and is never committed.
