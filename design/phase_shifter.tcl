@@ -27,6 +27,5 @@ target output_q          2.5    ;# loaded Q of the collector tank
 target inductor_q        15     ;# Q of the external shunt inductor at f_center
 target inductor_srf_ghz  150    ;# self-resonance of the external shunt inductor
 
-# RPPD AND CAP_CMIM
+# RPPD
 target rppd_width_um     1.0
-target cmim_min_um       1.14

@@ -2,6 +2,7 @@ namespace eval dilvec {
     variable commands {
         size       {size::run        "build/sizing.tcl and build/sizing_report.txt"}
         schematics {xschem::run      "xschem schematics of every cell"}
+        netlists   {xschem::netlists "SPICE views of every schematic, netlisted by xschem"}
         benches    {bench::run       "ngspice benches of every cell"}
     }
 }

@@ -1,0 +1,30 @@
+# Design targets of the phase shifter core, read by dilvec.
+
+# PROCESS AND SUPPLY
+target kit               ihp-sg13g2
+target vcc_v             1.8
+target vddl_v            1.2
+
+# BAND
+target f_center_ghz      60
+target f_low_ghz         57
+target f_high_ghz        64
+target f_step_ghz        0.5
+target states            32
+
+# TAIL CURRENT
+target dac_bits          6
+
+# VGA
+target base_bias_v       1.45
+target nx_min            2
+target nx_max            4
+target source_ohm        50     ;# per side, seen by each base through the polyphase
+target poly_r_ohm        100    ;# polyphase series resistor before loading
+target load_ohm          50     ;# per side, after the series cap_cmim
+target output_q          2.5    ;# loaded Q of the collector tank
+target inductor_q        15     ;# Q of the external shunt inductor at f_center
+target inductor_srf_ghz  150    ;# self-resonance of the external shunt inductor
+
+# RPPD
+target rppd_width_um     1.0

@@ -1,0 +1,2 @@
+target kit               ihp-sg13g2
+target vcc_v             1.8V

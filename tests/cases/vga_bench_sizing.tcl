@@ -1,0 +1,13 @@
+set sizing(vga.nx) 2
+set sizing(vga.rload.w_um) 1.000
+set sizing(vga.rload.l_um) 1.310
+set sizing(vga.rload.ohm) 406.56
+set sizing(vga.cout.w_um) 4.075
+set sizing(vga.cout.l_um) 4.075
+set sizing(vga.cout.ff) 25.56
+set sizing(vga.lshunt.ph) 140.01
+set sizing(vga.lshunt.rs_ohm) 3.519
+set sizing(vga.lshunt.cp_ff) 8.041
+set sizing(vga.tail.full_ma) 4.0000
+set sizing(vga.tail.mid_ma) 2.0317
+set sizing(vga.base_bias_v) 1.450

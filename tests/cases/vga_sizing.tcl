@@ -1,0 +1,13 @@
+set sizing(vga.nx) 3
+set sizing(vga.rload.w_um) 1.0
+set sizing(vga.rload.l_um) 1.5
+set sizing(vga.rload.ohm) 463
+set sizing(vga.cout.w_um) 4.2
+set sizing(vga.cout.l_um) 3.9
+set sizing(vga.cout.ff) 25.9
+set sizing(vga.tail.full_ma) 4.0
+set sizing(vga.tail.mid_ma) 2.03
+set sizing(vga.base_bias_v) 1.45
+set sizing(vga.lshunt.ph) 138.0
+set sizing(vga.lshunt.rs_ohm) 3.47
+set sizing(vga.lshunt.cp_ff) 8.16
