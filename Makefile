@@ -41,6 +41,10 @@ views: schematics netlists benches
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
 
+# Magic exits 0 on a failed script, so each layout script ends Magic with exit 1 itself.
+build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/npn13g2.py layout/gds_post.py
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl </dev/null
+
 # TESTS AND SIGN-OFF
 test:
 	tclsh tests/all.tcl

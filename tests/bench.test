@@ -12,7 +12,7 @@ namespace eval ::bench_test {
         emitter_ohm gm_hand_c32_ms gm_hand_c63_ms
         gm_c32_ms gm_ratio_c32 gm_c63_ms gm_ratio_c63
         gain_c08_db phase_c08_deg gain_c16_db phase_c16_deg gain_c32_db phase_c32_deg
-        gain_c48_db phase_c48_deg gain_c63_db phase_c63_deg phase_spread_deg
+        gain_c48_db phase_c48_deg gain_c63_db phase_c63_deg phase_spread_deg center_ghz band_ripple_db
     }
 
     # Hand values of the kit: vbic_re of each section of cornerHBT.lib, and

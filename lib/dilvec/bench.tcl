@@ -10,6 +10,11 @@ namespace eval dilvec::bench {
     # An off pair carries about the leakage of an open quadrant switch, which keeps
     # its emitter node defined without adding a measurable transconductance.
     variable off_tail_a 1e-9
+
+    # Sweep for the centre of the collector tank
+    variable sweep_low_ghz 40
+    variable sweep_high_ghz 80
+    variable sweep_step_ghz 0.25
 }
 
 proc dilvec::bench::run {root args} {
@@ -53,6 +58,12 @@ proc dilvec::bench::Number {value} {
     return [format %.6g $value]
 }
 
+# Points, start and stop of a linear sweep with both ends
+proc dilvec::bench::Sweep {low_ghz high_ghz step_ghz} {
+    set points [expr {round(($high_ghz - $low_ghz) / $step_ghz) + 1}]
+    return "$points [Number [expr {$low_ghz * 1e9}]] [Number [expr {$high_ghz * 1e9}]]"
+}
+
 proc dilvec::bench::Tail {sizing code full_code} {
     return [expr {double($code) / $full_code * [dict get $sizing vga.tail.full_ma] * 1e-3}]
 }
@@ -62,6 +73,9 @@ proc dilvec::bench::vga {design sizing emitter} {
     variable transconductance_codes
     variable transconductance_hz
     variable off_tail_a
+    variable sweep_low_ghz
+    variable sweep_high_ghz
+    variable sweep_step_ghz
 
     set full_code [expr {(1 << [dict get $design dac_bits]) - 1}]
     foreach code [concat $gain_codes $transconductance_codes] {
@@ -194,6 +208,24 @@ proc dilvec::bench::vga {design sizing emitter} {
     lappend lines "let phase_spread_deg = vecmax(relative)-vecmin(relative)"
     lappend names phase_spread_deg
     lappend lines "print $names"
+    lappend lines ""
+
+    set full [format c%02d [lindex $gain_codes end]]
+    set gain "2*(v(outp_$full)-v(outn_$full))/(v(sp_$full)-v(sn_$full))"
+    lappend lines "* The tank centre is where the slope of the full-scale gain changes sign. A centre"
+    lappend lines "* outside the sweep leaves the measure without a crossing and voids the run."
+    lappend lines "ac lin [Sweep $sweep_low_ghz $sweep_high_ghz $sweep_step_ghz]"
+    lappend lines "let gain_sweep_db = db($gain)"
+    lappend lines "let slope = deriv(gain_sweep_db)"
+    lappend lines "meas ac center_hz when slope=0 fall=1"
+    lappend lines "let center_ghz = center_hz/1e9"
+    lappend lines "print center_ghz"
+    lappend lines ""
+
+    lappend lines "ac lin [Sweep [dict get $design f_low_ghz] [dict get $design f_high_ghz] [dict get $design f_step_ghz]]"
+    lappend lines "let gain_band_db = db($gain)"
+    lappend lines "let band_ripple_db = vecmax(gain_band_db)-vecmin(gain_band_db)"
+    lappend lines "print band_ripple_db"
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

@@ -18,6 +18,8 @@ namespace eval dilvec::design {
         poly_r_ohm        {number 1 10000}
         load_ohm          {number 1 1000}
         output_q          {number 0.5 20}
+        collector_wiring_ff {number 0 500}
+        collector_wiring_per_nx_ff {number 0 100}
         inductor_q        {number 1 200}
         inductor_srf_ghz  {number 1 2000}
         rppd_width_um     {number 0.1 100}

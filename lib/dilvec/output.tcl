@@ -93,11 +93,13 @@ proc dilvec::output::cmim {model w_um l_um} {
     return [expr {$area_f * $w_um * $l_um + $perimeter_f * 2.0 * ($w_um + $l_um)}]
 }
 
-# Side of a square cap_cmim, on the grid and not below the kit's minimum
+# Side of a square cap_cmim, on twice the grid and not below the kit's minimum.
+# Magic's generator centres the plate on the grid, so an odd multiple of the
+# grid would be drawn one grid step larger.
 proc dilvec::output::cmim_side {model farad rules} {
     dict with model {}
     set side [expr {(-4.0 * $perimeter_f + sqrt(16.0 * $perimeter_f ** 2 + 4.0 * $area_f * $farad)) / (2.0 * $area_f)}]
-    set side [dilvec::kit::snap $side [dict get $rules grid]]
+    set side [dilvec::kit::snap $side [expr {2 * [dict get $rules grid]}]]
     if {$side < [dict get $rules cmim_min_um]} {
         dilvec::fail [format "cap_cmim of %.2f fF needs a side below the kit's minimum of %g um" \
             [expr {$farad * 1e15}] [dict get $rules cmim_min_um]]

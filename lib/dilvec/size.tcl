@@ -78,12 +78,13 @@ proc dilvec::size::stage {design models rules corner nx} {
     set collectors [dilvec::hbt::load_admittance $on $off $omega $source_ohm]
 
     # The rppd end capacitance depends on its length, so the tank is sized twice
-    set fixed 0.0
+    set wiring [expr {($collector_wiring_ff + $collector_wiring_per_nx_ff * $nx) * 1e-15}]
+    set fixed $wiring
     foreach pass {1 2} {
         set tank [dilvec::output::tank $omega $collectors $fixed $output_q $load_ohm $inductor_q $srf_omega]
         set length [dilvec::output::rppd_length [dict get $models rppd] $rppd_width_um [dict get $tank shunt_r] $rules]
         set resistor [dilvec::output::rppd [dict get $models rppd] $rppd_width_um $length]
-        set fixed [dict get $resistor end_f]
+        set fixed [expr {$wiring + [dict get $resistor end_f]}]
     }
     set side [dilvec::output::cmim_side [dict get $models cmim] [dict get $tank series_c] $rules]
 
@@ -306,7 +307,7 @@ proc dilvec::size::report {design rules corner_name corner stages gains sized fi
     set omega [dict get $sized omega]
     lappend lines [Row "four collectors, bases in the source" [format "%.3f fF, %.3g S" \
         [expr {[lindex [dict get $sized collectors] 1] / $omega * 1e15}] $collector_g]]
-    lappend lines [Row "rppd end capacitance" [format "%.3f fF" [expr {[dict get $sized fixed] * 1e15}]]]
+    lappend lines [Row "wiring and rppd end capacitance" [format "%.3f fF" [expr {[dict get $sized fixed] * 1e15}]]]
     lappend lines [Row "series branch seen at the node" [format "%.3f fF" [expr {$branch_c * 1e15}]]]
     lappend lines [Row "inductor own C = 1/(wsrf^2 L)" [format "%.3f fF" [expr {$parasitic_c * 1e15}]]]
     lappend lines [Row "total C" [format "%.3f fF" [expr {$total_c * 1e15}]]]

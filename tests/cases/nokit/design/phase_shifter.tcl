@@ -24,6 +24,8 @@ target source_ohm        50     ;# per side, seen by each base through the polyp
 target poly_r_ohm        100    ;# polyphase series resistor before loading
 target load_ohm          50     ;# per side, after the series cap_cmim
 target output_q          2.5    ;# loaded Q of the collector tank
+target collector_wiring_ff        15.1
+target collector_wiring_per_nx_ff 3.05
 target inductor_q        15     ;# Q of the external shunt inductor at f_center
 target inductor_srf_ghz  150    ;# self-resonance of the external shunt inductor
 
