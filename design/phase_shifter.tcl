@@ -27,11 +27,11 @@ target output_q          2.5    ;# loaded Q of the collector tank
 
 # Wiring capacitance of LOADP and LOADN in differential mode, with their
 # coupling counted twice, as a line fitted to the extractions of the drawn vga
-# at Nx 2, 3 and 4 (21.2, 24.3 and 27.4 fF): a fixed part and a part per emitter.
-target collector_wiring_ff        15.1
-target collector_wiring_per_nx_ff 3.05
+# at Nx 2, 3 and 4 (21.9, 25.0 and 28.1 fF): a fixed part and a part per emitter.
+target collector_wiring_ff        15.8
+target collector_wiring_per_nx_ff 3.06
 target inductor_q        15     ;# Q of the external shunt inductor at f_center
 target inductor_srf_ghz  150    ;# self-resonance of the external shunt inductor
 
 # RPPD
-target rppd_width_um     1.0
+target rppd_width_um     2.0

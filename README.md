@@ -18,6 +18,11 @@ On a fresh machine with the IHP kit under PDK_ROOT (/opt/pdk by default):
 | main job: size, schematics, netlists, layouts and benches from design/phase_shifter.tcl | `make` |
 | tests | `make test` |
 
+The main job builds every view under build/. The schematics, netlists and
+benches are also committed, and `make views` copies the built ones over them
+after a change of the design targets or of dilvec. The sign-off holds the
+committed copies equal to the built ones.
+
 `make signoff` runs the sign-off after the main job. CI runs `bash .ci/run`,
 which installs what it uses, builds every view, runs the tests and the whole
 sign-off, and prints signoff/pending.
@@ -48,6 +53,6 @@ met or not built yet is a row of signoff/pending.
 | benches | ngspice benches written by dilvec |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tcltest files, with inputs in cases, fixtures and faults |
-| doc | design review and notes |
+| doc | design review, cell notes with their figures |
 
 build/ holds everything made from these and is never committed.
