@@ -62,6 +62,12 @@ proc dilvec::size::path_gain {on off omega source_ohm fixed elements load_ohm} {
         gain_db [expr {20.0 * log10([dilvec::vector::magnitude $gain])}]]
 }
 
+# Wiring capacitance of each collector node in the drawn cell
+proc dilvec::size::wiring {design nx} {
+    dict with design {}
+    return [expr {($collector_wiring_ff + $collector_wiring_per_nx_ff * $nx) * 1e-15}]
+}
+
 # SIZING FOR ONE EMITTER COUNT
 proc dilvec::size::stage {design models rules corner nx} {
     variable pi
@@ -78,7 +84,7 @@ proc dilvec::size::stage {design models rules corner nx} {
     set collectors [dilvec::hbt::load_admittance $on $off $omega $source_ohm]
 
     # The rppd end capacitance depends on its length, so the tank is sized twice
-    set wiring [expr {($collector_wiring_ff + $collector_wiring_per_nx_ff * $nx) * 1e-15}]
+    set wiring [wiring $design $nx]
     set fixed $wiring
     foreach pass {1 2} {
         set tank [dilvec::output::tank $omega $collectors $fixed $output_q $load_ohm $inductor_q $srf_omega]
@@ -117,7 +123,8 @@ proc dilvec::size::corner_figures {design models corner sized} {
         set on [dilvec::hbt::operating_point $device [expr {$tail / 2.0}] $temp $base_bias_v $vcc]
         set re_ambient [dilvec::hbt::resistance_at [dict get $device re] [dict get $device xre] \
             [dilvec::hbt::kelvin $temp] [dict get $device tnom]]
-        set path [path_gain $on $off $omega $source_ohm [dict get $resistor end_f] $elements $load_ohm]
+        set fixed [expr {[wiring $design $nx] + [dict get $resistor end_f]}]
+        set path [path_gain $on $off $omega $source_ohm $fixed $elements $load_ohm]
         dict set figures $scale [dict create \
             tail $tail on $on re_ambient $re_ambient \
             hand [dilvec::hbt::gm_eff [dict get $on gm_ideal] $re_ambient] \
