@@ -59,15 +59,15 @@ below are those of the committed schematic.
    * - npn13G2
      - Nx 2
      - largest 60 GHz path gain at mid-scale with the base load and the collector
-       wiring (4.68 dB against 4.50 dB for Nx 3 and 3.91 dB for Nx 4)
+       wiring (4.61 dB against 4.45 dB for Nx 3 and 3.86 dB for Nx 4)
    * - rppd
-     - 1.000 x 0.830 um, 283 ohm
+     - 2.000 x 1.880 um, 278 ohm
      - sets the loaded Q of the collector node to 2.5
    * - cap_cmim
-     - 4.78 x 4.78 um, 35.0 fF
+     - 4.81 x 4.81 um, 35.5 fF
      - L-match of the node to 50 ohm per side
    * - shunt inductor
-     - 86.7 pH
+     - 85.4 pH
      - resonates the node at 60 GHz
    * - tail current
      - 4.0 mA at code 63, 2.03 mA at code 32
@@ -75,21 +75,23 @@ below are those of the committed schematic.
 
 The tank includes the wiring capacitance of LOADP and LOADN. It is a design
 target fitted to the extracted layout at Nx 2, 3 and 4 (21.9, 25.0 and 28.1 fF
-per node in differential mode). Without it the drawn cell resonated near
-50 GHz, and the schematic alone, which has no wiring, now peaks near 69 GHz.
+per node in differential mode). Before it was added, the full-scale gain at
+60 GHz fell from 9.2 dB on the schematic to 5.7 dB at tt after extraction,
+because the wiring tuned the tank low. The schematic alone has no wiring, so
+its gain now peaks near 69 GHz (an ngspice run of the bench at tt).
 
 Inductor model
 --------------
 
 Every bench models each shunt inductor as L in series with a resistor that
 gives a Q of 15 at 60 GHz, and a capacitor across both that puts the
-self-resonance at 150 GHz. With the current sizing this is 86.7 pH, 2.18 ohm
-and 13.0 fF. No spiral is drawn or verified here.
+self-resonance at 150 GHz. With the current sizing this is 85.4 pH, 2.15 ohm
+and 13.2 fF. No spiral is drawn or verified here.
 
 Layout
 ------
 
-The cell is 50.6 um by 32.1 um. The eight HBTs lie in one row in the order
+The cell is 50.6 um by 32.1 um, and signoff's area figure is 1625 um2. The eight HBTs lie in one row in the order
 I straight, I crossed, Q straight, Q crossed, and the Q half is the mirror
 image of the I half about the vertical centre line, so both paths see the same
 wiring. The collector straps meet LOADP and LOADN on Metal5 along the row.
@@ -101,7 +103,7 @@ port. The npn13G2 devices are the kit's PCell, read into Magic unchanged.
 The longest RF route runs from the outermost collector to its cap_cmim, about
 33 um. Magic extracts no inductance, so it is estimated by hand at about
 0.7 pH/um for a 2 um Metal5 line over the substrate, near 23 pH in all. This
-lies in series with part of the collector node only, against 87 pH of the
+lies in series with part of the collector node only, against 85 pH of the
 shunt inductor.
 
 Bench
@@ -116,8 +118,8 @@ the Q pairs at 1 nA, the leakage of an open quadrant switch. The gain is
 30 MHz. Its hand value is gm/(1 + gm re) with gm = (It/2)/VT and re from the
 kit's npn13G2 card at the corner's vbic_re and temperature.
 
-The figures below come from ``signoff run signoff/phase_shifter.toml -v`` on
-the extraction of the layout built from commit b6c833d.
+The figures below come from the sign-off in a run of .ci/run on a clean clone
+of commit 47f59c8, on the extraction of the layout that it built.
 
 .. list-table::
    :header-rows: 1
@@ -143,34 +145,34 @@ the extraction of the layout built from commit b6c833d.
      - 39.7
      -
    * - gain at 60 GHz, code 8 (dB)
-     - -4.18
-     - -6.28
-     - -1.76
+     - -4.26
+     - -6.30
+     - -1.91
      -
    * - gain at 60 GHz, code 32 (dB)
-     - 4.13
-     - 1.94
-     - 6.55
+     - 4.06
+     - 1.93
+     - 6.40
      -
    * - gain at 60 GHz, code 63 (dB)
-     - 6.88
-     - 4.64
-     - 9.31
+     - 6.82
+     - 4.63
+     - 9.16
      - at least 0
    * - phase spread, codes 8 to 63 (deg)
-     - 8.31
+     - 8.30
      - 8.44
-     - 7.85
+     - 7.81
      - at most 15
    * - peak of the code 63 gain (GHz)
-     - 59.5
-     - 57.8
-     - 61.3
+     - 59.7
+     - 58.0
+     - 61.5
      - 57 to 64
    * - gain ripple over 57 to 64 GHz (dB)
-     - 0.46
-     - 0.81
-     - 0.56
+     - 0.42
+     - 0.76
+     - 0.59
      - at most 1.0
 
 Notes on the figures

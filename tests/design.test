@@ -37,9 +37,40 @@ namespace eval design_test {
     } -returnCodes error -errorCode DILVEC \
       -match glob -result {*design_command.tcl line 2: cannot read * (invalid command name "expr")}
 
+    # RANGES AND RELATIONS
+    # A copy of the project's targets with one line replaced
+    proc variant {pattern replacement} {
+        set channel [open [dilvec::design::default_path $::root]]
+        set text [read $channel]
+        close $channel
+        set text [regsub -line $pattern $text $replacement]
+        return [makeFile $text variant.tcl]
+    }
+
+    test design-2.1 {the top of a range is accepted} -body {
+        dict get [dilvec::design::load [variant {^target vcc_v .*$} {target vcc_v 3.6}]] vcc_v
+    } -result 3.6
+
+    test design-2.2 {just past the top of a range is refused} -body {
+        dilvec::design::load [variant {^target vcc_v .*$} {target vcc_v 3.61}]
+    } -returnCodes error -errorCode DILVEC -match glob -result {*variant.tcl: target vcc_v = 3.61 lies outside 1.0 to 3.6}
+
+    test design-2.3 {just under the bottom of a range is refused} -body {
+        dilvec::design::load [variant {^target nx_min .*$} {target nx_min 0}]
+    } -returnCodes error -errorCode DILVEC -match glob -result {*variant.tcl: target nx_min = 0 lies outside 1 to 10}
+
+    test design-2.4 {an emitter range given upside down} -body {
+        dilvec::design::load [variant {^target nx_min .*$} {target nx_min 5}]
+    } -returnCodes error -errorCode DILVEC -match glob -result {*variant.tcl: target nx_min = 5 exceeds nx_max = 4}
+
+    test design-2.5 {a centre frequency outside the band} -body {
+        dilvec::design::load [variant {^target f_center_ghz .*$} {target f_center_ghz 64}]
+    } -returnCodes error -errorCode DILVEC -match glob -result {*f_center_ghz = 64.0 must lie between f_low_ghz and f_high_ghz}
+
     test design-1.8 {an absent file} -body {
         dilvec::design::load [file join $cases no_such_design.tcl]
     } -returnCodes error -errorCode DILVEC \
       -match glob -result {*no_such_design.tcl: design file not found}
+    removeFile variant.tcl
 }
 namespace delete design_test
