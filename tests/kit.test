@@ -12,8 +12,20 @@ namespace eval kit_test {
     } -returnCodes error -errorCode DILVEC \
       -result {kit 'nokit' is not supported, dilvec sizes for ihp-sg13g2 only}
 
-    test kit-1.3 {dilvec size refuses a design for another kit} -body {
-        dilvec::size::run [file join $cases nokit]
+    # The project's targets with the kit line alone replaced
+    test kit-1.3 {dilvec size refuses a design for another kit} -setup {
+        set other_root [makeDirectory nokit_root]
+        file mkdir [file join $other_root design]
+        set channel [open [dilvec::design::default_path $::root]]
+        set text [regsub -line {^target kit .*$} [read $channel] {target kit nokit}]
+        close $channel
+        set channel [open [dilvec::design::default_path $other_root] w]
+        puts -nonewline $channel $text
+        close $channel
+    } -body {
+        dilvec::size::run $other_root
+    } -cleanup {
+        removeDirectory nokit_root
     } -returnCodes error -errorCode DILVEC \
       -result {kit 'nokit' is not supported, dilvec sizes for ihp-sg13g2 only}
 
