@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Runs every tests/*.test in one interpreter and ends with a plain count line.
 
 package require tcltest 2.5
 namespace import ::tcltest::*
