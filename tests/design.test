@@ -7,10 +7,6 @@ namespace eval design_test {
         list [dict get $targets kit] [dict get $targets dac_full_scale_ma] [dict get $targets nx_max]
     } -result {ihp-sg13g2 4.0 4}
 
-    test design-1.2 {a missing key names the file and the key} -body {
-        dilvec::design::load [file join $cases design_missing_key.tcl]
-    } -returnCodes error -errorCode DILVEC \
-      -match glob -result {*tests/cases/design_missing_key.tcl: target dac_full_scale_ma is missing}
 
     test design-1.3 {a Tcl syntax error names the file and the line} -body {
         dilvec::design::load [file join $cases design_unbalanced.tcl]
@@ -46,6 +42,11 @@ namespace eval design_test {
         set text [regsub -line $pattern $text $replacement]
         return [makeFile $text variant.tcl]
     }
+
+    test design-2.0 {a missing key names the file and the key} -body {
+        dilvec::design::load [variant {^target dac_full_scale_ma .*$} {}]
+    } -returnCodes error -errorCode DILVEC \
+      -match glob -result {*variant.tcl: target dac_full_scale_ma is missing}
 
     test design-2.1 {the top of a range is accepted} -body {
         dict get [dilvec::design::load [variant {^target vcc_v .*$} {target vcc_v 3.6}]] vcc_v

@@ -32,9 +32,7 @@ proc dilvec::bench::run {root args} {
     set emitter [EmitterResistance [dict get $sizing vga.nx]]
 
     file mkdir $out
-    set channel [open [file join $out vga.sp] w]
-    puts -nonewline $channel [vga $design $sizing $emitter]
-    close $channel
+    dilvec::write_text [file join $out vga.sp] [vga $design $sizing $emitter]
 }
 
 # KIT MODEL CARD

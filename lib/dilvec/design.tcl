@@ -48,9 +48,7 @@ proc dilvec::design::load {path} {
     if {![file readable $path]} {
         dilvec::fail "$name: design file not found"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [dilvec::read_text $path]
 
     set interpreter [interp create -safe]
     foreach command [interp eval $interpreter {info commands}] {

@@ -28,16 +28,6 @@ proc dilvec::kit::models {kit_root} {
     return [file join $kit_root libs.tech ngspice models]
 }
 
-proc dilvec::kit::read_text {path} {
-    if {![file readable $path]} {
-        dilvec::fail "[dilvec::design::shown $path]: file not found"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # LIMITS FILE CORNERS
 # Only the [[corner]] tables and the kit line are read. Inside a corner
 # table every line must parse, so that a damaged corner is never skipped.
@@ -48,7 +38,7 @@ proc dilvec::kit::limits {path} {
     set corners [dict create]
     set table ""
     set number 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [dilvec::read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
@@ -179,7 +169,7 @@ proc dilvec::kit::statements {text} {
 proc dilvec::kit::block {path start end what} {
     set lines {}
     set inside 0
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [dilvec::read_text $path] \n] {
         if {!$inside && [regexp -nocase $start $line]} {
             set inside 1
         }
@@ -261,7 +251,7 @@ proc dilvec::kit::evaluate {text values} {
 # Minimum sizes and the grid come from the kit's own device generator data.
 proc dilvec::kit::rules {kit_root} {
     set path [file join $kit_root libs.tech klayout python sg13g2_pycell_lib sg13g2_tech.json]
-    set text [read_text $path]
+    set text [dilvec::read_text $path]
     set rules [dict create]
     foreach {key entry} {grid grid rppd_min_w_um rppd_minW rppd_min_l_um rppd_minL cmim_min_um cmim_minLW} {
         if {![regexp "\"$entry\":\\s*\"?(\[0-9.eE+-\]+)u?\"?" $text -> value]} {

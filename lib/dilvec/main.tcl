@@ -44,3 +44,22 @@ proc dilvec::main {root argv} {
 proc dilvec::fail {message} {
     return -code error -errorcode DILVEC $message
 }
+
+# FILES
+proc dilvec::read_text {path} {
+    if {![file readable $path]} {
+        fail "[dilvec::design::shown $path]: file not found"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Written with LF line ends, so that the committed views compare equal on every machine
+proc dilvec::write_text {path text} {
+    set channel [open $path w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+}

@@ -75,7 +75,7 @@ proc dilvec::output::cmim_model {kit_root corner} {
     set models [dilvec::kit::models $kit_root]
     set path [file join $models capacitors_mod.lib]
     set variables [dilvec::kit::section_params [file join $models cornerCAP.lib] cap_$corner]
-    foreach statement [dilvec::kit::statements [dilvec::kit::read_text $path]] {
+    foreach statement [dilvec::kit::statements [dilvec::read_text $path]] {
         if {[regexp -nocase {^\.model\s+cmim_core\s+c\s+(.*)$} $statement -> body]} {
             set card [dilvec::kit::assignments [string map {( " " ) " "} $body]]
         }

@@ -177,18 +177,12 @@ proc dilvec::size::run {root args} {
     set build [file join $root build]
     file mkdir $build
     set sizing [sizing $design $sized $figures $corner_name]
-    write [file join $build sizing.tcl] [sizing_text $sizing]
-    write [file join $build sizing_report.txt] \
+    dilvec::write_text [file join $build sizing.tcl] [sizing_text $sizing]
+    dilvec::write_text [file join $build sizing_report.txt] \
         [report $design $rules $corner_name $corner $stages $gains $sized $figures]
     puts "dilvec size: Nx [dict get $sizing vga.nx], rppd [dict get $sizing vga.rload.ohm] ohm,\
 cap_cmim [dict get $sizing vga.cout.ff] fF, L [dict get $sizing vga.lshunt.ph] pH,\
 path gain [format %.2f [dict get $sized path gain_db]] dB at [dict get $design f_center_ghz] GHz"
-}
-
-proc dilvec::size::write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # BUILD/SIZING.TCL
@@ -234,9 +228,7 @@ proc dilvec::size::load {root} {
     if {![file readable $path]} {
         dilvec::fail "[dilvec::design::shown $path] is missing, run dilvec size first"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [dilvec::read_text $path]
     set interpreter [interp create -safe]
     set failed [catch {interp eval $interpreter $text} message]
     if {!$failed} {

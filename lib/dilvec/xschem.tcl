@@ -27,7 +27,7 @@ proc dilvec::xschem::run {root args} {
     file mkdir $out
     variable cells
     foreach cell $cells {
-        write [file join $out $cell.sch] [$cell $sizing]
+        dilvec::write_text [file join $out $cell.sch] [$cell $sizing]
     }
 }
 
@@ -60,13 +60,6 @@ proc dilvec::xschem::option {options name default} {
         return [dict get $options $name]
     }
     return $default
-}
-
-proc dilvec::xschem::write {path text} {
-    set channel [open $path w]
-    fconfigure $channel -translation lf -encoding utf-8
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # SIZING
@@ -277,9 +270,7 @@ proc dilvec::xschem::netlist {schematic output} {
     set failed [catch {exec {*}$command 2>@1} log]
     set produced [file exists [file join $folder $raw]]
     if {$produced} {
-        set channel [open [file join $folder $raw]]
-        set text [read $channel]
-        close $channel
+        set text [dilvec::read_text [file join $folder $raw]]
         file delete [file join $folder $raw]
     }
     if {$failed || !$produced} {
@@ -300,7 +291,7 @@ proc dilvec::xschem::netlist {schematic output} {
     if {[dict get $circuit name] ne $cell} {
         dilvec::fail "xschem's netlist of $cell holds .subckt [dict get $circuit name]"
     }
-    write $output $text
+    dilvec::write_text $output $text
 }
 
 # The netlist reader accepts only what xschem writes for a cell of kit
