@@ -4,10 +4,12 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DILVEC := bin/dilvec
-CELLS := vga
+SCHEMATIC_CELLS := vga polyphase
+BENCH_CELLS := vga
+LAYOUT_CELLS := vga
 SOURCES := design/phase_shifter.tcl signoff/phase_shifter.limits.toml $(wildcard lib/dilvec/*.tcl)
 
-.PHONY: all size schematics netlists benches layout views test signoff clean
+.PHONY: all size schematics netlists benches layout views states-schematic test signoff clean
 
 all: size schematics netlists benches layout
 
@@ -20,30 +22,50 @@ build/sizing.tcl: $(SOURCES)
 # SCHEMATICS, NETLISTS AND BENCHES
 # These are built under build/ and compared with the committed copies by the
 # [[rebuilt]] entries of signoff. `make views` renews the committed copies.
-schematics: $(CELLS:%=build/xschem/%.sch)
-netlists: $(CELLS:%=build/netlist/%.spice)
-benches: $(CELLS:%=build/benches/%.sp)
+# Each writer makes every cell at once, so the files of one writer are one
+# grouped target and a parallel make runs it once.
+SCHEMATIC_FILES := $(SCHEMATIC_CELLS:%=build/xschem/%.sch)
+NETLIST_FILES := $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+BENCH_FILES := $(BENCH_CELLS:%=build/benches/%.sp)
 
-build/xschem/%.sch: build/sizing.tcl $(SOURCES)
+$(SCHEMATIC_FILES) &: build/sizing.tcl $(SOURCES)
 	$(DILVEC) schematics --out build/xschem
 
-build/netlist/%.spice: build/xschem/%.sch
+$(NETLIST_FILES) &: $(SCHEMATIC_FILES)
 	$(DILVEC) netlists --schematics build/xschem --out build/netlist
 
-build/benches/%.sp: build/sizing.tcl $(SOURCES)
+$(BENCH_FILES) &: build/sizing.tcl $(SOURCES)
 	$(DILVEC) benches --out build/benches
 
+schematics: $(SCHEMATIC_FILES)
+netlists: $(NETLIST_FILES)
+benches: $(BENCH_FILES)
+
 views: schematics netlists benches
-	cp $(CELLS:%=build/xschem/%.sch) xschem/
-	cp $(CELLS:%=build/netlist/%.spice) netlist/
-	cp $(CELLS:%=build/benches/%.sp) benches/
+	cp $(SCHEMATIC_CELLS:%=build/xschem/%.sch) xschem/
+	cp $(SCHEMATIC_CELLS:%=build/netlist/%.spice) netlist/
+	cp $(BENCH_CELLS:%=build/benches/%.sp) benches/
 
 # LAYOUT
-layout: $(CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Magic exits 0 on a failed script, so each layout script ends Magic with exit 1 itself.
 build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/npn13g2.py layout/gds_post.py
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl </dev/null
+
+# STATES ON THE SCHEMATIC
+# The pair is characterised and the 32 states are chosen and simulated at each
+# corner, one ngspice thread per corner. The figures go to build/states/.
+CORNERS := tt slow_hot fast_cold
+
+states-schematic: $(CORNERS:%=build/states/%/figures.txt)
+	@for corner in $(CORNERS); do cat build/pair/$$corner/seconds.txt build/states/$$corner/figures.txt; done
+
+build/pair/%/pair.txt: build/sizing.tcl $(SOURCES)
+	$(DILVEC) characterise --corner $* --out build/pair/$*
+
+build/states/%/figures.txt: build/pair/%/pair.txt $(NETLIST_FILES)
+	$(DILVEC) states --corner $* --out build/states/$* --pair build/pair/$*/pair.txt > /dev/null
 
 # TESTS AND SIGN-OFF
 test:

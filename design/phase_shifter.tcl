@@ -25,6 +25,10 @@ target poly_r_ohm        100    ;# polyphase series resistor before loading
 target load_ohm          50     ;# per side, after the series cap_cmim
 target output_q          2.5    ;# loaded Q of the collector tank
 
+# Capacitance of each tail node in the pair characterisation and the states
+# study, standing for the drain of the quadrant switch until the DAC is drawn
+target emitter_node_ff   40
+
 # Wiring capacitance of LOADP and LOADN in differential mode, with their
 # coupling counted twice, as a line fitted to the extractions of the drawn vga
 # at Nx 2, 3 and 4 (21.9, 25.0 and 28.1 fF): a fixed part and a part per emitter.
@@ -35,3 +39,12 @@ target inductor_srf_ghz  150    ;# self-resonance of the external shunt inductor
 
 # RPPD
 target rppd_width_um     2.0
+
+# POLYPHASE
+# R is given, C follows from the I/Q balance at f_center under the mid-scale
+# load. The input DC block and the bias rppd from each input to the base-bias
+# node sit ahead of the network.
+target poly_r_width_um    4.0
+target poly_block_ff      150
+target poly_bias_ohm      2000
+target poly_bias_width_um 1.0

@@ -98,8 +98,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan raised one more case. Nothing was simulated for
-it, since the polyphase and the states bench are not built yet.
+A second reading of the plan raised one more case. It was then measured with
+the plan's schematic probe, and the states study of this repository covers it.
 
 .. list-table::
    :header-rows: 1
@@ -111,17 +111,22 @@ it, since the polyphase and the states bench are not built yet.
      - fix
      - test or run
    * - S1
-     - The phase_states budget adds RMS-like items against a peak window. The
-       plan's probe gave 1.1 deg RMS at 60 GHz and 2.8 deg RMS at the worst
-       frequency, so dispersion alone is near 2.6 deg RMS. An I/Q drift error
-       of the form A sin^2 + B sin cos peaks at 1.4 times its RMS or more, so
-       near 3.6 deg, and with 1 deg of quantisation and 1.5 deg of model error
-       the worst state reaches about 6.1 deg, past the 5.625 deg window.
+     - The phase_states budget added RMS-like items against a peak window.
+       With codes chosen at 60 GHz the plan's probe showed peak errors of 4.45,
+       4.71 and 4.97 deg at tt, slow_hot and fast_cold against the 5.625 deg
+       window. With the whole code grid composed from characterised pairs the
+       worst state fell to 4.07, 3.93 and 3.86 deg, on or next to the Q axis.
      - high
-     - Budget the peak error of each state, not the RMS. The code search
-       chooses codes for the least worst error over the band, not at 60 GHz
-       alone. The states bench must show 32 states on the schematic at all
-       three corners before the polyphase is laid out, and a second polyphase
-       stage is the fallback when it does not.
-     - Pending as unbuilt:cell:polyphase (the polyphase bench over the band)
-       and phase_shifter:spec:* (phase_states at all corners).
+     - The budget is per state and peak. The code search runs on the whole
+       signed code grid with dilvec's network model, and its prediction is
+       held within 1 deg on the schematic. The 32 states are shown on the
+       schematic at the three corners before any more layout, with the worst
+       peak error at most 4.6 deg. The specification fixes one polyphase
+       stage, so a second stage is never the fallback. Where the states do
+       not hold, the levers are R, C and their ratio, the drive and the load
+       of the polyphase, Nx and the emitter-node capacitance.
+     - ``make states-schematic`` at the three corners (worst peak errors of
+       1.89, 2.01 and 2.11 deg, prediction within 0.031 deg, figures and run
+       in doc/polyphase.rst), the composed network against a direct ngspice
+       run in tests/states.test, and phase_states on the extraction, pending
+       as phase_shifter:spec:phase_states.

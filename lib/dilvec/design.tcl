@@ -23,6 +23,11 @@ namespace eval dilvec::design {
         inductor_q        {number 1 200}
         inductor_srf_ghz  {number 1 2000}
         rppd_width_um     {number 0.1 100}
+        poly_r_width_um   {number 0.1 100}
+        poly_block_ff     {number 1 10000}
+        poly_bias_ohm     {number 10 100000}
+        poly_bias_width_um {number 0.1 100}
+        emitter_node_ff   {number 0 1000}
     }
 }
 

@@ -4,6 +4,8 @@ namespace eval dilvec {
         schematics {xschem::run      "xschem schematics of every cell"}
         netlists   {xschem::netlists "SPICE views of every schematic, netlisted by xschem"}
         benches    {bench::run       "ngspice benches of every cell"}
+        characterise {pair::run      "four-port matrices of one vga pair against its code, at one corner"}
+        states     {states::run      "code search and the 32 states on the schematic at one corner"}
     }
 }
 
@@ -62,4 +64,33 @@ proc dilvec::write_text {path text} {
     fconfigure $channel -translation lf -encoding utf-8
     puts -nonewline $channel $text
     close $channel
+}
+
+# NGSPICE
+# Runs folder/name.sp in its folder beside the kit's .spiceinit, one thread as
+# the deck sets it, and returns the log. An error line or a failed exit fails
+# with the run named by what.
+proc dilvec::ngspice {folder name what} {
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on the PATH"
+    }
+    set kit_root [dilvec::kit::root]
+    file copy -force [file join $kit_root libs.tech ngspice .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set failed [catch {exec env PDK=ihp-sg13g2 PDK_ROOT=[file dirname $kit_root] ngspice -b $name.sp 2>@1} log]
+    } finally {
+        cd $here
+    }
+    set log_path [file join $folder $name.log]
+    write_text $log_path $log\n
+    set shown [dilvec::design::shown $log_path]
+    if {[regexp -nocase -line {^.*(\merror\M|\mfatal\M|aborted).*$} $log line]} {
+        fail "ngspice failed at $what: [string trim $line] (see $shown)"
+    }
+    if {$failed} {
+        fail "ngspice failed at $what: [lindex [split [string trim $log] \n] end] (see $shown)"
+    }
+    return $log
 }

@@ -14,7 +14,7 @@ proc dilvec::output::rppd_model {kit_root corner} {
             dict set model card [dilvec::kit::assignments $body]
         }
     }
-    foreach key {rsh xw rc ca cp} {
+    foreach key {rsh xw rc ca cp tc1 tc2 tc1rc} {
         if {![dict exists $model card $key]} {
             dilvec::fail "[dict get $model file]: the res_rppd card has no $key"
         }
@@ -23,11 +23,13 @@ proc dilvec::output::rppd_model {kit_root corner} {
     return $model
 }
 
-# Resistance and substrate capacitance per end of one rppd (b = 0).
-# r3_cmc takes xw in um and the end areas and perimeters in um^2 and um:
-# ngspice reports weff_um = w + 0.012 um for this card and about 0.2 fF
-# per end, which the SI reading would make vanish.
-proc dilvec::output::rppd {model w_um l_um} {
+# Resistance and substrate capacitance per end of one rppd (b = 0) at
+# temp_c. r3_cmc places each end's capacitance behind that end's contact
+# resistance, so the body and contact parts are returned too. r3_cmc takes xw in um and the end areas and perimeters in um^2 and
+# um: ngspice reports weff_um = w + 0.012 um for this card and about 0.2 fF
+# per end, which the SI reading would make vanish. The body follows tc1 and
+# tc2 from 27 C and the contacts tc1rc, as ngspice gives within 0.01 %.
+proc dilvec::output::rppd {model w_um l_um {temp_c 27.0}} {
     set variables [dict create]
     set given [dict create w [expr {$w_um * 1e-6}] l [expr {$l_um * 1e-6}] b 0.0]
     dict for {key text} [dict get $model params] {
@@ -39,14 +41,16 @@ proc dilvec::output::rppd {model w_um l_um} {
     }
     set variables [dict merge $variables [dict get $model corner]]
     set card [dict create]
-    foreach key {rsh xw rc ca cp} {
+    foreach key {rsh xw rc ca cp tc1 tc2 tc1rc} {
         dict set card $key [dilvec::kit::evaluate [dict get $model card $key] $variables]
     }
     dict with card {}
     dict with variables {}
-    set ohm [expr {$rsh * $leff / ($weff + $xw * 1e-6) + 2.0 * $rc}]
+    set rise [expr {$temp_c - 27.0}]
+    set body [expr {$rsh * $leff / ($weff + $xw * 1e-6) * (1.0 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+    set contact [expr {$rc * (1.0 + $tc1rc * $rise)}]
     set end_f [expr {$ca * $a * 1e12 + $cp * $p * 1e6}]
-    return [dict create ohm $ohm end_f $end_f]
+    return [dict create ohm [expr {$body + 2.0 * $contact}] end_f $end_f body $body contact $contact]
 }
 
 # Length for a resistance at width w, on the grid and not below the kit's minimum
@@ -83,9 +87,16 @@ proc dilvec::output::cmim_model {kit_root corner} {
     if {![info exists card] || ![dict exists $card cj] || ![dict exists $card cjsw]} {
         dilvec::fail "[dilvec::design::shown $path]: no cmim_core card with cj and cjsw"
     }
+    foreach statement [dilvec::kit::statements [dilvec::kit::subckt $path cap_cmim]] {
+        regexp -nocase {^r1\s+plus\s+1\s+r\s*=\s*([0-9.eE+-]+)(m?)$} $statement -> series milli
+    }
+    if {![info exists series]} {
+        dilvec::fail "[dilvec::design::shown $path]: cap_cmim has no series resistor R1"
+    }
     return [dict create \
         area_f [dilvec::kit::evaluate [dict get $card cj] $variables] \
-        perimeter_f [dilvec::kit::evaluate [dict get $card cjsw] $variables]]
+        perimeter_f [dilvec::kit::evaluate [dict get $card cjsw] $variables] \
+        series_ohm [expr {$series * ($milli eq "" ? 1.0 : 1e-3)}]]
 }
 
 proc dilvec::output::cmim {model w_um l_um} {

@@ -1,0 +1,26 @@
+# stand-in values for the tests, not sized by dilvec
+set sizing(vga.nx) 3
+set sizing(vga.rload.w_um) 1.0
+set sizing(vga.rload.l_um) 1.5
+set sizing(vga.rload.ohm) 463
+set sizing(vga.cout.w_um) 4.2
+set sizing(vga.cout.l_um) 3.9
+set sizing(vga.cout.ff) 25.9
+set sizing(vga.tail.full_ma) 4.0
+set sizing(vga.tail.mid_ma) 2.03
+set sizing(vga.base_bias_v) 1.45
+set sizing(vga.lshunt.ph) 138.0
+set sizing(vga.lshunt.rs_ohm) 3.47
+set sizing(vga.lshunt.cp_ff) 8.16
+set sizing(poly.r.w_um) 4.0
+set sizing(poly.r.l_um) 1.2
+set sizing(poly.r.ohm) 100
+set sizing(poly.c.w_um) 4.0
+set sizing(poly.c.l_um) 4.0
+set sizing(poly.c.ff) 25
+set sizing(poly.block.w_um) 10.0
+set sizing(poly.block.l_um) 10.0
+set sizing(poly.block.ff) 150
+set sizing(poly.bias.w_um) 1.0
+set sizing(poly.bias.l_um) 6.5
+set sizing(poly.bias.ohm) 2000

@@ -23,9 +23,14 @@ benches are also committed, and `make views` copies the built ones over them
 after a change of the design targets or of dilvec. The sign-off holds the
 committed copies equal to the built ones.
 
+`make states-schematic` characterises one vga pair at each corner, lets
+dilvec choose the codes of the 32 states on its network model, simulates the
+32 states on the schematic over the band and prints the figures of each
+corner (doc/polyphase.rst).
+
 `make signoff` runs the sign-off after the main job. CI runs `bash .ci/run`,
-which installs what it uses, builds every view, runs the tests and the whole
-sign-off, and prints signoff/pending.
+which installs what it uses, builds every view, runs the tests, the states
+study and the whole sign-off, and prints signoff/pending.
 
 ## Tools
 
@@ -40,7 +45,8 @@ met or not built yet is a row of signoff/pending.
 | cell | state |
 | --- | --- |
 | vga | sized, drawn and signed off for DRC, LVS and extraction |
-| polyphase, tail_dac, current_reference, base_bias, phase_shifter | not built yet (signoff/pending) |
+| polyphase | sized, schematic and netlist, the 32 states shown on the schematic, not drawn yet |
+| tail_dac, current_reference, base_bias, phase_shifter | not built yet (signoff/pending) |
 
 ## Files
 
@@ -53,6 +59,6 @@ met or not built yet is a row of signoff/pending.
 | benches | ngspice benches written by dilvec |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tcltest files, with inputs in cases, fixtures and faults |
-| doc | design review, cell notes with their figures |
+| doc | design review, cell notes with their figures (vga.rst, polyphase.rst) |
 
 build/ holds everything made from these and is never committed.
