@@ -57,6 +57,7 @@ build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/npn13g2.py layout/gds_p
 # The pair is characterised and the 32 states are chosen and simulated at each
 # corner, one ngspice thread per corner. The figures go to build/states/.
 CORNERS := tt slow_hot fast_cold
+.SECONDARY: $(CORNERS:%=build/pair/%/pair.txt)
 
 states-schematic: $(CORNERS:%=build/states/%/figures.txt)
 	@for corner in $(CORNERS); do cat build/pair/$$corner/seconds.txt build/states/$$corner/figures.txt; done
