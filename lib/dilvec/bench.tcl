@@ -52,6 +52,19 @@ proc dilvec::bench::EmitterResistance {nx} {
 }
 
 # DECK
+# The stated model of the external shunt inductor, with its values in the
+# parameters lshunt, lshunt_rs and lshunt_cp
+proc dilvec::bench::ShuntInductor {design} {
+    return [list "* EXTERNAL SHUNT INDUCTOR" \
+        "* L with a Q of [Number [dict get $design inductor_q]] at [Number [dict get $design f_center_ghz]] GHz\
+in a series resistor, and a shunt capacitance for self-resonance at [Number [dict get $design inductor_srf_ghz]] GHz" \
+        ".subckt shunt_inductor load supply" \
+        "Lseries load middle {lshunt}" \
+        "Rseries middle supply {lshunt_rs}" \
+        "Cshunt load supply {lshunt_cp}" \
+        ".ends shunt_inductor"]
+}
+
 proc dilvec::bench::Number {value} {
     return [format %.6g $value]
 }
@@ -115,15 +128,7 @@ proc dilvec::bench::vga {design sizing emitter} {
     lappend lines ".param tail_off=[Number $off_tail_a]"
     lappend lines ""
 
-    lappend lines "* EXTERNAL SHUNT INDUCTOR"
-    lappend lines "* L with a Q of [Number [dict get $design inductor_q]] at $center_ghz GHz in a series resistor,\
-        and a shunt capacitance for self-resonance at [Number [dict get $design inductor_srf_ghz]] GHz"
-    lappend lines ".subckt shunt_inductor load supply"
-    lappend lines "Lseries load middle {lshunt}"
-    lappend lines "Rseries middle supply {lshunt_rs}"
-    lappend lines "Cshunt load supply {lshunt_cp}"
-    lappend lines ".ends shunt_inductor"
-    lappend lines ""
+    lappend lines {*}[ShuntInductor $design] ""
 
     lappend lines "* SUPPLY AND BASE BIAS"
     lappend lines "Vcc vcc 0 {vdd}"

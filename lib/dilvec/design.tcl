@@ -106,7 +106,7 @@ proc dilvec::design::Target {name variable args} {
     lassign [dict get $schema $key] type minimum maximum
     switch $type {
         number {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![dilvec::is_number $value]} {
                 dilvec::fail "$name: target $key must be a number, got '$value'"
             }
         }

@@ -47,6 +47,11 @@ proc dilvec::fail {message} {
     return -code error -errorcode DILVEC $message
 }
 
+# A plain decimal number, so that nan, inf and hexadecimal are refused
+proc dilvec::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
 # FILES
 proc dilvec::read_text {path} {
     if {![file readable $path]} {

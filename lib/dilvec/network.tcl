@@ -151,6 +151,9 @@ proc dilvec::network::admittance {variable a b value} {
 
 proc dilvec::network::resistor {variable a b ohm} {
     upvar 1 $variable network
+    if {!($ohm > 0.0)} {
+        dilvec::fail "resistor of $ohm ohm between $a and $b"
+    }
     admittance network $a $b [list [expr {1.0 / $ohm}] 0.0]
 }
 

@@ -2,7 +2,6 @@ namespace eval dilvec::pair {
     variable ports {b1 b2 c1 c2}
     variable header_keys {corner nx emitter_ff tail_full_ma ports frequencies_hz codes}
     variable frequency_tolerance 1e-9
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # BAND AND CODES OF THE DESIGN
@@ -171,7 +170,7 @@ proc dilvec::pair::raw {path} {
         foreach vector $names {
             set entry [split [lindex $tokens $position] ,]
             incr position
-            if {[llength $entry] != 2 || ![IsNumber [lindex $entry 0]] || ![IsNumber [lindex $entry 1]]} {
+            if {[llength $entry] != 2 || ![dilvec::is_number [lindex $entry 0]] || ![dilvec::is_number [lindex $entry 1]]} {
                 dilvec::fail "$name: cannot read the value '[join $entry ,]' of $vector at point $point"
             }
             dict lappend columns $vector $entry
@@ -242,11 +241,6 @@ proc dilvec::pair::text {design sizing corner columns} {
 }
 
 # READER
-proc dilvec::pair::IsNumber {text} {
-    variable number_pattern
-    return [regexp $number_pattern $text]
-}
-
 proc dilvec::pair::read {path} {
     variable ports
     variable header_keys
@@ -303,7 +297,7 @@ proc dilvec::pair::read {path} {
                 dict set table $key [lindex $words 0]
             }
             emitter_ff - tail_full_ma {
-                if {[llength $words] != 1 || ![IsNumber [lindex $words 0]]} {
+                if {[llength $words] != 1 || ![dilvec::is_number [lindex $words 0]]} {
                     dilvec::fail "$name line $number: $key must be a number, got '$rest'"
                 }
                 dict set table $key [expr {double([lindex $words 0])}]
@@ -317,7 +311,7 @@ proc dilvec::pair::read {path} {
             frequencies_hz {
                 set frequencies {}
                 foreach word $words {
-                    if {![IsNumber $word] || $word <= 0} {
+                    if {![dilvec::is_number $word] || $word <= 0} {
                         dilvec::fail "$name line $number: frequency '$word' is not a positive number"
                     }
                     set hz [expr {double($word)}]
@@ -348,7 +342,7 @@ proc dilvec::pair::read {path} {
             dilvec::fail "$name line $number: code '$code' is not an integer"
         }
         foreach word [linsert $numbers 0 $hz] {
-            if {![IsNumber $word]} {
+            if {![dilvec::is_number $word]} {
                 dilvec::fail "$name line $number: '$word' is not a number"
             }
         }

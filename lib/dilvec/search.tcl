@@ -58,10 +58,10 @@ proc dilvec::search::choose {candidates states reference} {
     }
 
     # State 0 sets the angle that the others follow
-    set chosen [list [Best $window $origin 0]]
+    set chosen [list [Best $window $origin 0 [expr {$step / 2.0}]]]
     set origin [lindex $chosen 0 3]
     for {set k 1} {$k < $states} {incr k} {
-        lappend chosen [Best $window [expr {$origin + $k * $step}] $k]
+        lappend chosen [Best $window [expr {$origin + $k * $step}] $k [expr {$step / 2.0}]]
     }
     set result {}
     foreach entry $chosen {
@@ -77,8 +77,9 @@ proc dilvec::search::Error {phase target} {
 }
 
 # The candidate with the smallest angle error, then the smallest level, then
-# the first label in dictionary order
-proc dilvec::search::Best {window target state} {
+# the first label in dictionary order. Its error must stay within limit, half
+# a step, which leaves state 0 free to settle beside the reference.
+proc dilvec::search::Best {window target state limit} {
     variable window_db
     set best {}
     foreach {label level phase} $window {
@@ -92,8 +93,8 @@ proc dilvec::search::Best {window target state} {
             set best [list $label $error $level $phase]
         }
     }
-    if {$best eq ""} {
-        dilvec::fail "state $state: no code pair lies within $window_db dB of the common radius"
+    if {$best eq "" || abs([lindex $best 1]) > $limit} {
+        dilvec::fail "state $state: no code pair lies within $window_db dB of the common radius and $limit deg of its angle"
     }
     return $best
 }

@@ -27,6 +27,9 @@ proc dilvec::states::figures {gains frequencies states} {
     if {[llength $gains] != $states} {
         dilvec::fail "[llength $gains] states given, $states expected"
     }
+    if {[llength $frequencies] == 0} {
+        dilvec::fail "no frequency given"
+    }
     foreach state $gains {
         if {[llength $state] != [llength $frequencies]} {
             dilvec::fail "a state has [llength $state] frequencies, [llength $frequencies] expected"
@@ -139,15 +142,7 @@ proc dilvec::states::deck {design sizing corner codes netlists title} {
         emitter_node=[{*}$number [expr {[dict get $design emitter_node_ff] * 1e-15}]]"
     lappend lines ""
 
-    lappend lines "* EXTERNAL SHUNT INDUCTOR"
-    lappend lines "* L with a Q of [{*}$number [dict get $design inductor_q]] at [{*}$number [dict get $design f_center_ghz]] GHz\
-        in a series resistor, and a shunt capacitance for self-resonance at [{*}$number [dict get $design inductor_srf_ghz]] GHz"
-    lappend lines ".subckt shunt_inductor load supply"
-    lappend lines "Lseries load middle {lshunt}"
-    lappend lines "Rseries middle supply {lshunt_rs}"
-    lappend lines "Cshunt load supply {lshunt_cp}"
-    lappend lines ".ends shunt_inductor"
-    lappend lines ""
+    lappend lines {*}[dilvec::bench::ShuntInductor $design] ""
 
     set source [{*}$number [dict get $design source_ohm]]
     set load [{*}$number [dict get $design load_ohm]]
@@ -219,7 +214,7 @@ proc dilvec::states::results {folder log count frequencies} {
     set powers {}
     for {set k 0} {$k < $count} {incr k} {
         set name [format power_mw_s%02d $k]
-        if {![regexp -line "^$name\\s+=\\s+(\\S+)\\s*\$" $log -> value] || ![string is double -strict $value]} {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)\\s*\$" $log -> value] || ![dilvec::is_number $value]} {
             dilvec::fail "ngspice printed no number for $name"
         }
         lappend powers $value
@@ -244,7 +239,7 @@ proc dilvec::states::results {folder log count frequencies} {
     foreach row [lrange $rows 1 end] frequency $frequencies {
         incr number
         set values [regexp -all -inline {\S+} $row]
-        if {[llength $values] != 2 * $count + 1 || [lsearch -not -exact [lmap value $values {string is double -strict $value}] 1] >= 0} {
+        if {[llength $values] != 2 * $count + 1 || [lsearch -not -exact [lmap value $values {dilvec::is_number $value}] 1] >= 0} {
             dilvec::fail "$name line $number: cannot read '[string trim $row]'"
         }
         if {abs([lindex $values 0] - $frequency) > 1e-9 * $frequency} {
@@ -281,15 +276,19 @@ proc dilvec::states::model {design sizing models corner table} {
 }
 
 # Q over I at the bases for one signed code pair, as dB and deg at each
-# frequency of the band
+# frequency of the band, from the reduced network with the four pairs on it
 proc dilvec::states::balance {model i q} {
     set result {}
-    foreach frequency [dict get $model frequencies] matrices [dict get $model matrices] {
+    foreach reduced [dict get $model reduced] matrices [dict get $model matrices] {
+        set matrix [dict get $reduced matrix]
         lassign [dilvec::network::Codes $i] is ix
         lassign [dilvec::network::Codes $q] qs qx
-        set pairs [dict create is [dict get $matrices $is] ix [dict get $matrices $ix] \
-            qs [dict get $matrices $qs] qx [dict get $matrices $qx]]
-        set ratio [dilvec::polyphase::ratio [dict get $model elements] [expr {2.0 * acos(-1.0) * $frequency}] $pairs]
+        foreach name {is ix qs qx} {
+            dilvec::network::Scatter matrix 6 [dict get $dilvec::network::pairs $name] [dict get $matrices [set $name]]
+        }
+        lassign [dilvec::network::solve 6 $matrix [dict get $reduced currents]] ipr ipi inr ini qpr qpi qnr qni
+        set ratio [dilvec::vector::divide [list [expr {$qpr - $qnr}] [expr {$qpi - $qni}]] \
+            [list [expr {$ipr - $inr}] [expr {$ipi - $ini}]]]
         lappend result [list [expr {20.0 * log10([dilvec::vector::magnitude $ratio])}] [dilvec::vector::phase_deg $ratio]]
     }
     return $result
@@ -392,7 +391,10 @@ proc dilvec::states::run {root args} {
     lappend times prediction [Seconds $start]
     file mkdir $out
     dilvec::write_text [file join $out codes.txt] [Codes $corner_name $search $codes $predicted [dict get $model frequencies]]
+
+    set start [clock milliseconds]
     dilvec::write_text [file join $out balance.txt] [Balance $corner_name $model $codes]
+    lappend times balance [Seconds $start]
 
     set start [clock milliseconds]
     dilvec::write_text [file join $out states.sp] [deck $design $sizing $corner $codes $netlists "states study at $corner_name"]
@@ -413,7 +415,10 @@ proc dilvec::states::run {root args} {
     foreach key {phase_states rms_phase_error_deg rms_amplitude_error_db dc_power_mw s21_min_db prediction_error_deg
                  prediction_level_error_db worst_peak_error_deg worst_peak_state worst_peak_ghz} {
         set value [dict get $figures $key]
-        lappend lines "$corner_name.$key = [expr {[string is integer -strict $value] ? $value : [format %.3f $value]}]"
+        if {![string is integer -strict $value]} {
+            set value [format %.3f $value]
+        }
+        lappend lines "$corner_name.$key = $value"
     }
     lappend lines "$corner_name.predicted_worst_peak_error_deg = [format %.3f [dict get $model_figures worst_peak_error_deg]]"
     foreach {step seconds} $times {
