@@ -438,5 +438,30 @@ namespace eval ::states_test {
         regexp -line {^tt\.prediction_error_deg = (\S+)$} [study] -> error
         expr {$error <= $prediction_target_deg}
     } -result 1
+
+    # The DC power by hand: VCC times the tail currents of the state with the
+    # most tail current, whose base currents come from the bias source at a
+    # lower voltage, so the hand value lies a fraction of a percent high.
+    test states-5.3 {the DC power of the study against VCC times the largest total tail current} -body {
+        regexp -line {^tt\.dc_power_mw = (\S+)$} [study] -> simulated
+        set folder [project]
+        set design [dilvec::design::load [dilvec::design::default_path $folder]]
+        set sizing [dilvec::size::load $folder]
+        set codes [dilvec::pair::code_count $design]
+        set largest 0.0
+        foreach line [split [slurp [file join $folder build states tt codes.txt]] \n] {
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            lassign $line - i q
+            set total [expr {4 * $dilvec::bench::off_tail_a}]
+            foreach code [list $i $q] {
+                set total [expr {$total + [dilvec::pair::tail [expr {abs($code)}] $codes [dict get $sizing vga.tail.full_ma]] \
+                    - $dilvec::bench::off_tail_a}]
+            }
+            set largest [expr {max($largest, $total)}]
+        }
+        set vdd [dict get [dilvec::kit::corner [dilvec::kit::limits [dilvec::size::limits_path $folder]] tt] vdd]
+        set hand [expr {$vdd * $largest * 1e3}]
+        list [expr {$simulated <= $hand && $simulated > 0.99 * $hand}] [format %.3f $hand] $simulated
+    } -match glob -result {1 *}
 }
 namespace delete ::states_test

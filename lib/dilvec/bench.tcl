@@ -97,7 +97,6 @@ proc dilvec::bench::vga {design sizing emitter} {
     set source_ohm [Number [dict get $design source_ohm]]
     set load_ohm [Number [dict get $design load_ohm]]
     set center_hz [Number [expr {[dict get $design f_center_ghz] * 1e9}]]
-    set center_ghz [Number [dict get $design f_center_ghz]]
     set nx [dict get $sizing vga.nx]
 
     set lines {}
