@@ -301,7 +301,7 @@ proc dilvec::network::reduce {network ports plus minus} {
 # PAIRS ON THE REDUCED NETWORK
 # Adds a four-port (flat, 32 numbers) to a flat size x size matrix at the
 # given places.
-proc dilvec::network::Scatter {variable size places values} {
+proc dilvec::network::scatter {variable size places values} {
     upvar 1 $variable matrix
     set at 0
     foreach row $places {
@@ -316,7 +316,7 @@ proc dilvec::network::Scatter {variable size places values} {
 
 # The straight pair carries a positive code and the crossed pair a negative
 # one. The pair not in use sits at code 0, an off tail.
-proc dilvec::network::Codes {code} {
+proc dilvec::network::split_code {code} {
     if {$code >= 0} {
         return [list $code 0]
     }
@@ -328,10 +328,10 @@ proc dilvec::network::Codes {code} {
 # (P + Q stamp) v = j and the output as alpha + beta v.
 proc dilvec::network::prepare {reduced matrices code} {
     variable pairs
-    lassign [Codes $code] straight crossed
+    lassign [split_code $code] straight crossed
     set matrix [dict get $reduced matrix]
-    Scatter matrix 6 [dict get $pairs is] [dict get $matrices $straight]
-    Scatter matrix 6 [dict get $pairs ix] [dict get $matrices $crossed]
+    scatter matrix 6 [dict get $pairs is] [dict get $matrices $straight]
+    scatter matrix 6 [dict get $pairs ix] [dict get $matrices $crossed]
     set currents [dict get $reduced currents]
     set entry [list apply {{matrix row column} {
         set at [expr {2 * ($row * 6 + $column)}]
@@ -404,10 +404,10 @@ proc dilvec::network::prepare {reduced matrices code} {
 
 # The Q path at one signed code on the four remaining nodes
 proc dilvec::network::q_stamp {matrices code} {
-    lassign [Codes $code] straight crossed
+    lassign [split_code $code] straight crossed
     set matrix [zeros 16]
-    Scatter matrix 4 {0 1 2 3} [dict get $matrices $straight]
-    Scatter matrix 4 {0 1 3 2} [dict get $matrices $crossed]
+    scatter matrix 4 {0 1 2 3} [dict get $matrices $straight]
+    scatter matrix 4 {0 1 3 2} [dict get $matrices $crossed]
     return $matrix
 }
 

@@ -256,7 +256,6 @@ proc dilvec::states::results {folder log count frequencies} {
 # The linear network reduced at every frequency of the band, with the pair's
 # characterised four-port at every code.
 proc dilvec::states::model {design sizing models corner table} {
-    variable pi
     set elements [dilvec::polyphase::elements $design $sizing $models $corner]
     set frequencies [dilvec::pair::band $design]
     set reduced {}
@@ -281,10 +280,10 @@ proc dilvec::states::balance {model i q} {
     set result {}
     foreach reduced [dict get $model reduced] matrices [dict get $model matrices] {
         set matrix [dict get $reduced matrix]
-        lassign [dilvec::network::Codes $i] is ix
-        lassign [dilvec::network::Codes $q] qs qx
+        lassign [dilvec::network::split_code $i] is ix
+        lassign [dilvec::network::split_code $q] qs qx
         foreach name {is ix qs qx} {
-            dilvec::network::Scatter matrix 6 [dict get $dilvec::network::pairs $name] [dict get $matrices [set $name]]
+            dilvec::network::scatter matrix 6 [dict get $dilvec::network::pairs $name] [dict get $matrices [set $name]]
         }
         lassign [dilvec::network::solve 6 $matrix [dict get $reduced currents]] ipr ipi inr ini qpr qpi qnr qni
         set ratio [dilvec::vector::divide [list [expr {$qpr - $qnr}] [expr {$qpi - $qni}]] \
