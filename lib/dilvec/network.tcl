@@ -186,19 +186,6 @@ proc dilvec::network::inject {variable node value} {
     dict set network currents $currents
 }
 
-# Stamps a four-port matrix (flat, 32 numbers) onto four nodes of a network
-proc dilvec::network::four_port {variable nodes values} {
-    upvar 1 $variable network
-    set indices [lmap node $nodes {Index $network $node}]
-    set at 0
-    foreach row $indices {
-        foreach column $indices {
-            Add network $row $column [lindex $values $at] [lindex $values $at+1]
-            incr at 2
-        }
-    }
-}
-
 # Node voltages of the whole network
 proc dilvec::network::voltages {network} {
     set values [solve [dict get $network n] [dict get $network matrix] [dict get $network currents]]
@@ -426,4 +413,20 @@ proc dilvec::network::output {prepared stamp} {
         set imaginary [expr {$imaginary + $br * $vi + $bi * $vr}]
     }
     return [list $real $imaginary]
+}
+
+# Port voltages of the reduced network with the four pairs on it, given as a
+# dict of is, ix, qs and qx to their four-port matrices
+proc dilvec::network::loaded {reduced matrices} {
+    variable ports
+    variable pairs
+    set matrix [dict get $reduced matrix]
+    dict for {name values} $matrices {
+        scatter matrix 6 [dict get $pairs $name] $values
+    }
+    set result [dict create]
+    foreach port $ports {real imaginary} [solve 6 $matrix [dict get $reduced currents]] {
+        dict set result $port [list $real $imaginary]
+    }
+    return $result
 }

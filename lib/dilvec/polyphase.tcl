@@ -119,12 +119,7 @@ proc dilvec::polyphase::ratio {elements omega {pairs {}}} {
     if {[dict size $pairs] == 0} {
         set voltages [dilvec::network::voltages [network $elements $omega 0]]
     } else {
-        set network [network $elements $omega 1]
-        dict for {name values} $pairs {
-            set places [lmap port [dict get $dilvec::network::pairs $name] {lindex $dilvec::network::ports $port}]
-            dilvec::network::four_port network $places $values
-        }
-        set voltages [dilvec::network::voltages $network]
+        set voltages [dilvec::network::loaded [reduced $elements $omega] $pairs]
     }
     set i [dilvec::vector::subtract [dict get $voltages ip] [dict get $voltages in]]
     set q [dilvec::vector::subtract [dict get $voltages qp] [dict get $voltages qn]]

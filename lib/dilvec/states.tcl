@@ -278,16 +278,17 @@ proc dilvec::states::model {design sizing models corner table} {
 # frequency of the band, from the reduced network with the four pairs on it
 proc dilvec::states::balance {model i q} {
     set result {}
+    lassign [dilvec::network::split_code $i] is ix
+    lassign [dilvec::network::split_code $q] qs qx
     foreach reduced [dict get $model reduced] matrices [dict get $model matrices] {
-        set matrix [dict get $reduced matrix]
-        lassign [dilvec::network::split_code $i] is ix
-        lassign [dilvec::network::split_code $q] qs qx
+        set pairs [dict create]
         foreach name {is ix qs qx} {
-            dilvec::network::scatter matrix 6 [dict get $dilvec::network::pairs $name] [dict get $matrices [set $name]]
+            dict set pairs $name [dict get $matrices [set $name]]
         }
-        lassign [dilvec::network::solve 6 $matrix [dict get $reduced currents]] ipr ipi inr ini qpr qpi qnr qni
-        set ratio [dilvec::vector::divide [list [expr {$qpr - $qnr}] [expr {$qpi - $qni}]] \
-            [list [expr {$ipr - $inr}] [expr {$ipi - $ini}]]]
+        set voltages [dilvec::network::loaded $reduced $pairs]
+        set ratio [dilvec::vector::divide \
+            [dilvec::vector::subtract [dict get $voltages qp] [dict get $voltages qn]] \
+            [dilvec::vector::subtract [dict get $voltages ip] [dict get $voltages in]]]
         lappend result [list [expr {20.0 * log10([dilvec::vector::magnitude $ratio])}] [dilvec::vector::phase_deg $ratio]]
     }
     return $result
