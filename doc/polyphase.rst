@@ -156,6 +156,11 @@ code pair is the one with the smallest 60 GHz angle error among those within
 origin of the other 31 states. The code pairs and dilvec's S21 of each state
 over the band are written to build/states/CORNER/codes.txt.
 
+The radius is set by the weaker path. At fast_cold the polyphase leaves Q
+1.7 dB below I at 60 GHz, so the I axis states settle on the code pair
+(29, -1) and the I path never runs above half scale there. At tt and slow_hot
+state 0 is the reference pair (63, 0) itself.
+
 The small codes carry much more gain than a linear law gives them. At tt the
 state at 11.25 deg takes the code pair (54, 5), where a linear law asks for a
 Q code near 11, because gm re is near 1.1 at full scale.
