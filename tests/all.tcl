@@ -36,7 +36,8 @@ proc ::tcltest::test {name args} {
     }
 }
 
-foreach file [lsort [glob -directory $here *.test]] {
+# -file and -notfile choose among the test files, as tcltest's own runner does
+foreach file [lsort [::tcltest::getMatchingFiles $here]] {
     source $file
 }
 

@@ -173,7 +173,7 @@ namespace eval ::states_test {
         set design [dilvec::design::load [dilvec::design::default_path $folder]]
         set sizing [dilvec::size::load $folder]
         set limits [dilvec::kit::limits [dilvec::size::limits_path $folder]]
-        set corner [dict merge [dilvec::kit::corner $limits tt] [dict create name tt]]
+        set corner [dilvec::kit::corner $limits tt]
         set models [dilvec::size::models [dilvec::kit::root] $corner]
         set table [dilvec::pair::read [file join $folder build pair tt pair.txt]]
         set model [dilvec::states::model $design $sizing $models $corner $table]

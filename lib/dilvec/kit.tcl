@@ -141,7 +141,7 @@ proc dilvec::kit::corner {limits corner} {
     if {![dict exists $corners $corner]} {
         dilvec::fail "unknown corner '$corner', known corners are [join [dict keys $corners] {, }]"
     }
-    return [dict get $corners $corner]
+    return [dict merge [dict get $corners $corner] [dict create name $corner]]
 }
 
 # SPICE LIBRARIES

@@ -438,7 +438,7 @@ proc dilvec::pair::run {root args} {
     set sizing [dilvec::size::load $root]
     set limits [dilvec::kit::limits [dilvec::size::limits_path $root]]
     dilvec::kit::check [dict get $limits kit]
-    set corner [dict merge [dilvec::kit::corner $limits $corner_name] [dict create name $corner_name]]
+    set corner [dilvec::kit::corner $limits $corner_name]
     dilvec::kit::root
 
     # Outputs of an earlier run are removed, so that a failed run leaves none behind

@@ -358,7 +358,7 @@ proc dilvec::states::run {root args} {
     set design [dilvec::design::load [dilvec::design::default_path $root]]
     set sizing [dilvec::size::load $root]
     set limits [dilvec::kit::limits [dilvec::size::limits_path $root]]
-    set corner [dict merge [dilvec::kit::corner $limits $corner_name] [dict create name $corner_name]]
+    set corner [dilvec::kit::corner $limits $corner_name]
     set models [dilvec::size::models [dilvec::kit::root] $corner]
     foreach cell {polyphase vga} {
         if {![file readable [file join $netlists $cell.spice]]} {
