@@ -246,22 +246,15 @@ proc dilvec::network::reduce {network ports plus minus} {
     set reduced {}
     set injected {}
     foreach row $outer {
+        set coupling {}
+        foreach k $inner {
+            lappend coupling {*}[{*}$entry $matrix $n $row $k]
+        }
         foreach column $outer solution $columns {
-            lassign [{*}$entry $matrix $n $row $column] real imaginary
-            foreach k $inner {xr xi} $solution {
-                lassign [{*}$entry $matrix $n $row $k] ar ai
-                set real [expr {$real + $ar * $xr - $ai * $xi}]
-                set imaginary [expr {$imaginary + $ar * $xi + $ai * $xr}]
-            }
-            lappend reduced $real $imaginary
+            lappend reduced {*}[dilvec::vector::add [{*}$entry $matrix $n $row $column] [Dot $coupling $solution]]
         }
-        lassign [lrange $currents [expr {2 * $row}] [expr {2 * $row + 1}]] real imaginary
-        foreach k $inner {xr xi} $driven {
-            lassign [{*}$entry $matrix $n $row $k] ar ai
-            set real [expr {$real - ($ar * $xr - $ai * $xi)}]
-            set imaginary [expr {$imaginary - ($ar * $xi + $ai * $xr)}]
-        }
-        lappend injected $real $imaginary
+        lappend injected {*}[dilvec::vector::subtract [lrange $currents [expr {2 * $row}] [expr {2 * $row + 1}]] \
+            [Dot $coupling $driven]]
     }
 
     # Output voltage as a + b v
@@ -310,6 +303,17 @@ proc dilvec::network::split_code {code} {
     return [list 0 [expr {-$code}]]
 }
 
+# Sum of the products of two flat complex vectors of equal length
+proc dilvec::network::Dot {a b} {
+    set real 0.0
+    set imaginary 0.0
+    foreach {ar ai} $a {br bi} $b {
+        set real [expr {$real + $ar * $br - $ai * $bi}]
+        set imaginary [expr {$imaginary + $ar * $bi + $ai * $br}]
+    }
+    return [list $real $imaginary]
+}
+
 # The I path at one signed code folded into the reduced network: the I bases
 # are eliminated, leaving the Q bases and the load nodes as
 # (P + Q stamp) v = j and the output as alpha + beta v.
@@ -340,53 +344,23 @@ proc dilvec::network::prepare {reduced matrices code} {
     set schur {}
     set right {}
     foreach row {2 3 4 5} {
+        set coupling [concat [{*}$entry $matrix $row 0] [{*}$entry $matrix $row 1]]
         foreach column {2 3 4 5} solution $columns {
-            lassign [{*}$entry $matrix $row $column] real imaginary
-            foreach k {0 1} {
-                lassign [{*}$entry $matrix $row $k] ar ai
-                set xr [lindex $solution [expr {2 * $k}]]
-                set xi [lindex $solution [expr {2 * $k + 1}]]
-                set real [expr {$real - ($ar * $xr - $ai * $xi)}]
-                set imaginary [expr {$imaginary - ($ar * $xi + $ai * $xr)}]
-            }
-            lappend schur $real $imaginary
+            lappend schur {*}[dilvec::vector::subtract [{*}$entry $matrix $row $column] [Dot $coupling $solution]]
         }
-        lassign [lrange $currents [expr {2 * $row}] [expr {2 * $row + 1}]] real imaginary
-        foreach k {0 1} {
-            lassign [{*}$entry $matrix $row $k] ar ai
-            set xr [lindex $driven [expr {2 * $k}]]
-            set xi [lindex $driven [expr {2 * $k + 1}]]
-            set real [expr {$real - ($ar * $xr - $ai * $xi)}]
-            set imaginary [expr {$imaginary - ($ar * $xi + $ai * $xr)}]
-        }
-        lappend right $real $imaginary
+        lappend right {*}[dilvec::vector::subtract [lrange $currents [expr {2 * $row}] [expr {2 * $row + 1}]] \
+            [Dot $coupling $driven]]
     }
 
     set b [dict get $reduced b]
-    lassign [dict get $reduced a] alpha_r alpha_i
-    foreach k {0 1} {
-        set br [lindex $b [expr {2 * $k}]]
-        set bi [lindex $b [expr {2 * $k + 1}]]
-        set xr [lindex $driven [expr {2 * $k}]]
-        set xi [lindex $driven [expr {2 * $k + 1}]]
-        set alpha_r [expr {$alpha_r + $br * $xr - $bi * $xi}]
-        set alpha_i [expr {$alpha_i + $br * $xi + $bi * $xr}]
-    }
+    set inner [lrange $b 0 3]
+    set alpha [dilvec::vector::add [dict get $reduced a] [Dot $inner $driven]]
     set beta {}
     foreach column {2 3 4 5} solution $columns {
-        set real [lindex $b [expr {2 * $column}]]
-        set imaginary [lindex $b [expr {2 * $column + 1}]]
-        foreach k {0 1} {
-            set br [lindex $b [expr {2 * $k}]]
-            set bi [lindex $b [expr {2 * $k + 1}]]
-            set xr [lindex $solution [expr {2 * $k}]]
-            set xi [lindex $solution [expr {2 * $k + 1}]]
-            set real [expr {$real - ($br * $xr - $bi * $xi)}]
-            set imaginary [expr {$imaginary - ($br * $xi + $bi * $xr)}]
-        }
-        lappend beta $real $imaginary
+        lappend beta {*}[dilvec::vector::subtract [lrange $b [expr {2 * $column}] [expr {2 * $column + 1}]] \
+            [Dot $inner $solution]]
     }
-    return [dict create schur $schur right $right alpha [list $alpha_r $alpha_i] beta $beta]
+    return [dict create schur $schur right $right alpha $alpha beta $beta]
 }
 
 # The Q path at one signed code on the four remaining nodes
@@ -407,12 +381,7 @@ proc dilvec::network::output {prepared stamp} {
         incr at
     }
     set solution [solve 4 $matrix [dict get $prepared right]]
-    lassign [dict get $prepared alpha] real imaginary
-    foreach {br bi} [dict get $prepared beta] {vr vi} $solution {
-        set real [expr {$real + $br * $vr - $bi * $vi}]
-        set imaginary [expr {$imaginary + $br * $vi + $bi * $vr}]
-    }
-    return [list $real $imaginary]
+    return [dilvec::vector::add [dict get $prepared alpha] [Dot [dict get $prepared beta] $solution]]
 }
 
 # Port voltages of the reduced network with the four pairs on it, given as a
