@@ -47,16 +47,8 @@ proc dilvec::pair::Tag {code driven} {
 }
 
 # DECK
-# One copy of the pair for each code and each driven port, all in one
-# circuit, so that one operating point and one AC sweep give every column of
-# every matrix. Each port sits behind its own zero-volt source, which holds
-# it at AC ground unless it is the driven one and measures its current.
 proc dilvec::pair::deck {design sizing corner} {
-    variable ports
-    set codes [code_count $design]
     set frequencies [band $design]
-    set nx [dict get $sizing vga.nx]
-    set full_ma [dict get $sizing vga.tail.full_ma]
 
     set lines {}
     lappend lines "vga pair four-port at corner [dict get $corner name]"
@@ -75,6 +67,34 @@ proc dilvec::pair::deck {design sizing corner} {
     lappend lines "Vbias bias 0 [Number [dict get $design base_bias_v]]"
     lappend lines ""
 
+    set codes {}
+    for {set code 0} {$code < [code_count $design]} {incr code} {
+        lappend codes $code
+    }
+    lappend lines {*}[copies $design $sizing $codes]
+
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    lappend lines "set filetype=ascii"
+    lappend lines "ac lin [llength $frequencies] [Number [lindex $frequencies 0]] [Number [lindex $frequencies end]]"
+    lappend lines "write pair.raw"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# One copy of the pair for each code and each driven port, all in one
+# circuit, so that one operating point and one AC sweep give every column of
+# every matrix. Each port sits behind its own zero-volt source, which holds
+# it at AC ground unless it is the driven one and measures its current. The
+# copies need the nodes vcc and bias.
+proc dilvec::pair::copies {design sizing codes} {
+    variable ports
+    set count [code_count $design]
+    set nx [dict get $sizing vga.nx]
+    set full_ma [dict get $sizing vga.tail.full_ma]
+
+    set lines {}
     lappend lines "* PAIR WITH ITS TAIL"
     lappend lines "* The emitter capacitor stands for the drain of the DAC's quadrant switch."
     lappend lines ".subckt pair b1 b2 c1 c2 tail=1n"
@@ -86,8 +106,11 @@ proc dilvec::pair::deck {design sizing corner} {
     lappend lines ""
 
     set saved {}
-    for {set code 0} {$code < $codes} {incr code} {
-        set current [tail $code $codes $full_ma]
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code >= $count} {
+            dilvec::fail "code '$code' lies outside 0 to [expr {$count - 1}]"
+        }
+        set current [tail $code $count $full_ma]
         lappend lines "* CODE $code, TAIL [Number [expr {$current * 1e3}]] mA"
         for {set driven 1} {$driven <= [llength $ports]} {incr driven} {
             set tag [Tag $code $driven]
@@ -114,15 +137,7 @@ proc dilvec::pair::deck {design sizing corner} {
         lappend lines ".save $a $b $c $d"
     }
     lappend lines ""
-
-    lappend lines ".control"
-    lappend lines "set num_threads=1"
-    lappend lines "set filetype=ascii"
-    lappend lines "ac lin [llength $frequencies] [Number [lindex $frequencies 0]] [Number [lindex $frequencies end]]"
-    lappend lines "write pair.raw"
-    lappend lines ".endc"
-    lappend lines ".end"
-    return [join $lines \n]\n
+    return $lines
 }
 
 # NGSPICE RAW FILE
@@ -209,9 +224,26 @@ proc dilvec::pair::text {design sizing corner columns} {
     lappend lines "frequencies_hz [join [lmap hz $frequencies {Hertz $hz}]]"
     lappend lines "codes $codes"
 
-    # Yij is the current into port i with port j driven, and ngspice counts
-    # a source's current from its plus node through the source, so Yij = -i.
+    set every {}
     for {set code 0} {$code < $codes} {incr code} {
+        lappend every $code
+    }
+    dict for {code rows} [matrices $columns $every [llength $frequencies]] {
+        foreach hz $frequencies numbers $rows {
+            lappend lines "point $code [Hertz $hz] [join [lmap value $numbers {Number $value}]]"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# Each code's four-port at each of count frequencies, as a dict from the
+# code to one flat list of 32 numbers per frequency. Yij is the current into
+# port i with port j driven, and ngspice counts a source's current from its
+# plus node through the source, so Yij = -i.
+proc dilvec::pair::matrices {columns codes count} {
+    variable ports
+    set result [dict create]
+    foreach code $codes {
         set rows {}
         foreach port $ports {
             set row {}
@@ -220,24 +252,27 @@ proc dilvec::pair::text {design sizing corner columns} {
                 if {![dict exists $columns $vector]} {
                     dilvec::fail "ngspice wrote no $vector"
                 }
+                if {[llength [dict get $columns $vector]] != $count} {
+                    dilvec::fail "ngspice wrote [llength [dict get $columns $vector]] points of $vector, $count expected"
+                }
                 lappend row [dict get $columns $vector]
             }
             lappend rows $row
         }
-        set index 0
-        foreach hz $frequencies {
+        set points {}
+        for {set index 0} {$index < $count} {incr index} {
             set numbers {}
             foreach row $rows {
                 foreach column $row {
                     lassign [lindex $column $index] real imaginary
-                    lappend numbers [Number [expr {-$real}]] [Number [expr {-$imaginary}]]
+                    lappend numbers [expr {-$real}] [expr {-$imaginary}]
                 }
             }
-            lappend lines "point $code [Hertz $hz] [join $numbers]"
-            incr index
+            lappend points $numbers
         }
+        dict set result $code $points
     }
-    return [join $lines \n]\n
+    return $result
 }
 
 # READER

@@ -257,7 +257,13 @@ proc dilvec::states::results {folder log count frequencies} {
 # characterised four-port at every code.
 proc dilvec::states::model {design sizing models corner table} {
     set elements [dilvec::polyphase::elements $design $sizing $models $corner]
-    set frequencies [dilvec::pair::band $design]
+    set full [expr {(1 << [dict get $design dac_bits]) - 1}]
+    return [assemble $elements [dilvec::pair::band $design] $table $full]
+}
+
+# The network reduced at each frequency, with the pair matrices of the
+# table's codes at that frequency
+proc dilvec::states::assemble {elements frequencies table full} {
     set reduced {}
     set matrices {}
     set f 0
@@ -270,7 +276,6 @@ proc dilvec::states::model {design sizing models corner table} {
         lappend matrices $at
         incr f
     }
-    set full [expr {(1 << [dict get $design dac_bits]) - 1}]
     return [dict create elements $elements frequencies $frequencies reduced $reduced matrices $matrices full $full]
 }
 
