@@ -9,7 +9,7 @@ BENCH_CELLS := vga
 LAYOUT_CELLS := vga
 SOURCES := design/phase_shifter.tcl signoff/phase_shifter.limits.toml $(wildcard lib/dilvec/*.tcl)
 
-.PHONY: all size schematics netlists benches layout views states-schematic test signoff clean
+.PHONY: all size schematics netlists benches layout views states-schematic vga-faults test signoff clean
 
 all: size schematics netlists benches layout
 
@@ -67,6 +67,12 @@ build/pair/%/pair.txt: build/sizing.tcl $(SOURCES)
 
 build/states/%/figures.txt: build/pair/%/pair.txt $(NETLIST_FILES)
 	$(DILVEC) states --corner $* --out build/states/$* --pair build/pair/$*/pair.txt > /dev/null
+
+# FAULTS ON THE VGA SCHEMATIC
+# The cases of tests/cases/vga_faults.txt, each run through the vga bench at tt
+# and judged by the vga rows of signoff/phase_shifter.toml
+vga-faults: build/sizing.tcl $(BENCH_FILES)
+	tclsh tests/vga_faults.tcl --deck build/benches/vga.sp
 
 # TESTS AND SIGN-OFF
 test:

@@ -110,9 +110,12 @@ Bench
 -----
 
 benches/vga.sp is written by ``bin/dilvec benches``. signoff runs it on the
-extracted netlist at the three corners of the specification. An ideal balun
-drives one path (I straight) from 50 ohm per side with its crossed twin and
-the Q pairs at 1 nA, the leakage of an open quadrant switch. The gain is
+extracted netlist at the three corners of the specification. In the gain and
+transconductance fixtures an ideal balun drives one path (I straight) from
+50 ohm per side with its crossed twin and the Q pairs at 1 nA, the leakage of
+an open quadrant switch. Four more fixtures run each pair alone at code 63,
+with the other three at 1 nA, and there one balun drives the I and the Q
+inputs alike from 50 ohm per side (see Pairs alone below). The gain is
 2 V(out)/V(source) into 50 ohm per side. The transconductance is read at
 1 GHz with the collectors held at VCC, above the self-heating pole near
 30 MHz. Its hand value is gm/(1 + gm re) with gm = (It/2)/VT and re from the
@@ -196,3 +199,251 @@ At Nx 2 the emitter resistance is 14.3 ohm, so gm re reaches about 1.1 at
 full scale and the path gain compresses more strongly with the code than the
 plan's estimate for Nx 4. The sized Nx follows the plan's rule, the best path
 gain at mid-scale with the base load.
+
+Pairs alone
+-----------
+
+Every pair alone sees the same source, so the four pairs of a healthy cell
+give the same gain at 60 GHz, each crossed pair lies 180 deg from its straight
+twin, and Q straight lies on I straight. The bench prints these figures once
+each at 60 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ratio_ix_db, ratio_qs_db, ratio_qx_db
+     - 20 log of the gain of I crossed, Q straight and Q crossed over that of
+       I straight
+   * - twin_i_deg, twin_q_deg
+     - distance from 180 deg of the phase of I crossed from I straight, and of
+       Q crossed from Q straight (0 to 180 deg)
+   * - path_q_deg
+     - distance from 0 deg of the phase of Q straight from I straight
+   * - balance_db, balance_deg
+     - worst over the four pairs of the magnitude of v(OUTP)/v(OUTN) in dB,
+       and of the distance of its phase from 180 deg
+
+The values below come from ``signoff run signoff/phase_shifter.toml --only
+spec -v`` on the extraction of the layout as built from this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - row
+   * - ratio_ix_db (dB)
+     - -0.014
+     - -0.012
+     - -0.014
+     - -0.25 to 0.25
+   * - ratio_qs_db (dB)
+     - -0.014
+     - -0.012
+     - -0.014
+     - -0.25 to 0.25
+   * - ratio_qx_db (dB)
+     - 0.000
+     - 0.000
+     - 0.000
+     - -0.25 to 0.25
+   * - twin_i_deg (deg)
+     - 0.091
+     - 0.052
+     - 0.150
+     - at most 1.0
+   * - twin_q_deg (deg)
+     - 0.091
+     - 0.052
+     - 0.150
+     - at most 1.0
+   * - path_q_deg (deg)
+     - 0.091
+     - 0.052
+     - 0.150
+     - at most 1.0
+   * - balance_db (dB)
+     - 0.084
+     - 0.072
+     - 0.111
+     - at most 0.5
+   * - balance_deg (deg)
+     - 1.99
+     - 1.94
+     - 1.98
+     - at most 4.0
+
+The Q half of the layout is the mirror image of the I half, so Q crossed
+matches I straight and Q straight matches I crossed to within rounding. On the
+schematic with 21.9 fF on each collector node every figure of the table stays
+under 1e-9 at the three corners.
+
+We set the limits from runs of the bench on the schematic with that wiring
+and on the extraction, each clean and with one pair at half size (both
+devices at Nx 1) or with its two collectors exchanged, at the three corners.
+The faulty extractions were made by editing the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - reason
+   * - vga_ratio_ix, vga_ratio_qs, vga_ratio_qx
+     - -0.25 to 0.25 dB
+     - The extraction keeps the pairs within 0.015 dB of each other, and a pair
+       at half size moves the ratios that involve it by more than 2.6 dB.
+   * - vga_twin_i, vga_twin_q
+     - at most 1.0 deg
+     - The extraction keeps each crossed pair within 0.15 deg of its twin's
+       opposite, while a half-size pair anywhere in the cell moves both
+       figures by more than 1.6 deg and swapped collectors by more than
+       7 deg.
+   * - vga_path_q
+     - at most 1.0 deg
+     - The extraction keeps Q straight within 0.15 deg of I straight, while a
+       half-size straight pair moves it by 6.7 deg or more and any pair with
+       swapped collectors by 4.4 deg or more.
+   * - vga_balance_gain
+     - at most 0.5 dB
+     - The extraction reaches 0.11 dB, and the faults of the schematic study
+       below that exchange two terminals of a device or halve an output
+       capacitor reach 2.1 dB or more.
+   * - vga_balance_phase
+     - at most 4.0 deg
+     - The extraction reaches 2.0 deg, and every asymmetric fault of the
+       schematic study below reaches 5.5 deg or more.
+
+The extremes of the half-size and swapped cases on the extraction, over the
+three corners, are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - ratios (dB)
+     - twin_i_deg
+     - twin_q_deg
+     - path_q_deg
+   * - I straight at half size
+     - 2.70 to 3.10
+     - 8.8 to 11.6
+     - 1.7 to 3.5
+     - 6.9 to 8.6
+   * - I crossed at half size
+     - ratio_ix -2.97 to -2.85
+     - 8.7 to 11.3
+     - 2.0 to 3.7
+     - 0.55 to 1.7
+   * - Q straight at half size
+     - ratio_qs -3.02 to -2.72
+     - 2.0 to 3.7
+     - 8.7 to 11.3
+     - 6.8 to 8.4
+   * - Q crossed at half size
+     - ratio_qx -3.10 to -2.95
+     - 1.7 to 3.5
+     - 8.8 to 11.6
+     - 0.36 to 1.6
+   * - I straight swapped
+     - ratio_qs, ratio_qx 0.83 to 1.77
+     - 180
+     - 7.2 to 14.1
+     - 160 to 162
+   * - I crossed swapped
+     - ratio_qs, ratio_qx 0.83 to 1.75
+     - 180
+     - 7.5 to 14.2
+     - 4.4 to 12.4
+   * - Q straight swapped
+     - ratio_ix 0.27 to 0.74, ratio_qs and ratio_qx -1.48 to -0.83
+     - 7.5 to 14.2
+     - 180
+     - 160 to 162
+   * - Q crossed swapped
+     - all three -1.77 to -0.29
+     - 7.2 to 14.1
+     - 180
+     - 4.5 to 12.7
+
+A pair at half size or with swapped collectors stays symmetric, so it leaves
+the outputs balanced (balance_db 0.07 to 0.13 dB and balance_deg 1.9 to
+2.0 deg in these cases). The two balance rows cannot catch those faults. They
+are there for the faults of one device or one output capacitor, which the
+ratio and twin rows may miss. A swapped pair also spoils the cancellation of
+its input's Cbc feedthrough in the fixtures where it is off, so it moves the
+figures of the other pairs as well.
+
+The fault q_crossed_collectors_swapped of signoff/phase_shifter.toml guards
+these rows. It connects XQQX1 to LOADP and XQQX2 to LOADN in dilvec's
+schematic writer and in layout/vga.tcl alike, so LVS passes, and the row
+vga_twin_q fails at 180 deg on the extraction at every corner.
+
+Faults on the schematic
+-----------------------
+
+``make vga-faults`` applies each case of tests/cases/vga_faults.txt to a copy
+of netlist/vga.spice with 21.9 fF from each collector node to VSS (the
+design's wiring for Nx 2), runs the vga bench on it at tt in ngspice and
+judges it by the vga rows of signoff/phase_shifter.toml. The clean copy must
+pass every row first. A run that fails in ngspice or prints no readable
+figure is reported as a failed run, not as a catch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - fault
+     - vga rows at tt
+   * - XQIS1
+     - Nx halved
+     - caught by vga_gm_ratio_mid, vga_gm_ratio_full, the three ratio rows,
+       both twin rows, vga_path_q and vga_balance_phase
+   * - XRLN
+     - terminals 1 and 2 exchanged
+     - passes (equivalent)
+   * - XQIS1
+     - Nx doubled
+     - caught by vga_twin_i, vga_twin_q, vga_path_q and vga_balance_phase
+   * - XCON
+     - width halved
+     - caught by vga_band_ripple, vga_balance_gain and vga_balance_phase
+   * - XQQS2
+     - Nx halved
+     - caught by vga_ratio_qs, both twin rows, vga_path_q and
+       vga_balance_phase
+   * - XQQX2
+     - collector and base exchanged
+     - caught by vga_ratio_qx, both twin rows and both balance rows
+   * - XCON
+     - terminals 1 and 2 exchanged
+     - passes (equivalent)
+   * - XQIX1
+     - Nx doubled
+     - caught by vga_twin_i, vga_twin_q and vga_balance_phase
+   * - XQIX2
+     - collector and base exchanged
+     - caught by vga_ratio_ix, both twin rows and both balance rows
+   * - XQIS2
+     - Nx halved
+     - caught by vga_gm_ratio_mid, vga_gm_ratio_full, the three ratio rows,
+       both twin rows, vga_path_q and vga_balance_phase
+   * - XCON
+     - width doubled
+     - caught by vga_balance_phase
+   * - XQIX1
+     - base and emitter exchanged
+     - caught by vga_ratio_ix, vga_ratio_qs, both twin rows, vga_path_q and
+       both balance rows
+
+The rows catch all 10 cases that change the circuit, against 3 before the
+pairs-alone fixtures. The two equivalent cases give every figure of the clean
+run to within 1e-9, and there is no miss. XCON at double width is caught by
+one row only (balance_deg 21.2 deg against 4.0 deg). The study runs on the
+schematic, whose outputs balance exactly. On the extraction the 2 deg of the
+routing adds to a fault's own imbalance, which can bring a fault of one device
+closer to the balance limit or push it further out.

@@ -7,12 +7,14 @@ namespace eval ::bench_test {
 
     variable gain_tags {c08 c16 c32 c48 c63}
     variable transconductance_tags {t32 t63}
+    variable pair_tags {is63 ix63 qs63 qx63}
     variable ports {ip in qp qn tis tix tqs tqx loadp loadn outp outn}
     variable printed {
         emitter_ohm gm_hand_c32_ms gm_hand_c63_ms
         gm_c32_ms gm_ratio_c32 gm_c63_ms gm_ratio_c63
         gain_c08_db phase_c08_deg gain_c16_db phase_c16_deg gain_c32_db phase_c32_deg
         gain_c48_db phase_c48_deg gain_c63_db phase_c63_deg phase_spread_deg center_ghz band_ripple_db
+        ratio_ix_db ratio_qs_db ratio_qx_db twin_i_deg twin_q_deg path_q_deg balance_db balance_deg
     }
 
     # Hand values of the kit: vbic_re of each section of cornerHBT.lib, and
@@ -115,6 +117,21 @@ namespace eval ::bench_test {
         return $values
     }
 
+    # The deck at tt on a changed copy of the stand-in cell, with the values of each name
+    proc variant {name changes} {
+        variable cases
+        set folder [project $name]
+        set cell [string map $changes [slurp [file join $cases vga_bench_cell.spice]]]
+        spill [file join $folder netlist vga.spice] $cell
+        dilvec::bench::run $folder
+        set log [dilvec::ngspice [file join $folder benches] vga "the $name variant"]
+        set values [dict create]
+        foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+            dict lappend values $name $value
+        }
+        return $values
+    }
+
     proc hand_ms {corner tail} {
         variable hand_corners
         dict with hand_corners $corner {}
@@ -138,10 +155,11 @@ namespace eval ::bench_test {
     test bench-1.2 {one vga instance per fixture, on the fixture's nets in port order, VCC and ground} -body {
         variable gain_tags
         variable transconductance_tags
+        variable pair_tags
         variable ports
         set wrong {}
         set found [regexp -all -inline -line {^X\S+ .* vga$} [deck]]
-        foreach tag [concat $gain_tags $transconductance_tags] {
+        foreach tag [concat $gain_tags $transconductance_tags $pair_tags] {
             set nets [lmap port $ports {string cat $port _ $tag}]
             set line "Xdut_$tag [join $nets] vcc 0 vga"
             if {$line ni $found} {
@@ -149,7 +167,7 @@ namespace eval ::bench_test {
             }
         }
         list [llength $found] $wrong
-    } -result {7 {}}
+    } -result {11 {}}
 
     test bench-1.3 {VCC comes from vdd and the base bias from the sizing} -body {
         set deck [deck]
@@ -237,6 +255,72 @@ namespace eval ::bench_test {
         failure {dilvec::bench::run [built] --corner tt}
     } -result {1 DILVEC {usage: dilvec benches ?--out DIR?}}
 
+    test bench-1.11 {each pair fixture drives I and Q from one balun and turns its own pair on alone} -body {
+        variable pair_tags
+        set deck [deck]
+        set wrong {}
+        foreach tag $pair_tags {
+            set on [string range $tag 0 1]
+            set lines [list \
+                "Vsp_$tag sp_$tag bias dc 0 ac 0.5" "Vsn_$tag sn_$tag bias dc 0 ac 0.5 180" \
+                "Rsp_$tag sp_$tag ip_$tag 50" "Rsn_$tag sn_$tag in_$tag 50" \
+                "Rqp_$tag sp_$tag qp_$tag 50" "Rqn_$tag sn_$tag qn_$tag 50" \
+                "Xlp_$tag loadp_$tag vcc shunt_inductor" "Xln_$tag loadn_$tag vcc shunt_inductor" \
+                "Rop_$tag outp_$tag 0 50" "Ron_$tag outn_$tag 0 50"]
+            foreach pair {is ix qs qx} {
+                lappend lines "I${pair}_$tag t${pair}_$tag 0 {[expr {$pair eq $on ? "tail_c63" : "tail_off"}]}"
+            }
+            foreach line $lines {
+                if {[string first \n$line\n $deck] < 0} {
+                    lappend wrong $line
+                }
+            }
+            if {[regexp -all -line "^\\S+_$tag " $deck] != 15} {
+                lappend wrong "$tag has [regexp -all -line "^\\S+_$tag " $deck] elements"
+            }
+        }
+        set wrong
+    } -result {}
+
+    test bench-1.12 {the pair figures are printed once, in the 60 GHz analysis} -body {
+        set deck [deck]
+        set start [string first "\nac lin 1 6e+10 6e+10\n" $deck]
+        set end [string first "\nac lin " $deck [expr {$start + 1}]]
+        set block [string range $deck $start $end]
+        set line "print ratio_ix_db ratio_qs_db ratio_qx_db twin_i_deg twin_q_deg path_q_deg balance_db balance_deg"
+        list [expr {$start >= 0 && $end > $start}] [expr {[string first \n$line\n $block] >= 0}] \
+            [llength [lsearch -all -exact [split $deck \n] $line]]
+    } -result {1 1 1}
+
+    test bench-1.13 {ratios go against I straight, and phases are distances from 180 or 0 deg} -body {
+        set deck [deck]
+        set wrong {}
+        foreach line {
+            "let pair_qx = v(outp_qx63)-v(outn_qx63)"
+            "let ratio_ix_db = db(pair_ix/pair_is)"
+            "let ratio_qs_db = db(pair_qs/pair_is)"
+            "let ratio_qx_db = db(pair_qx/pair_is)"
+            "let twin_i_deg = abs(180-abs(180/pi*ph(pair_ix/pair_is)))"
+            "let twin_q_deg = abs(180-abs(180/pi*ph(pair_qx/pair_qs)))"
+            "let path_q_deg = abs(180/pi*ph(pair_qs/pair_is))"
+            "let balance_gain[3] = abs(db(v(outp_qx63)/v(outn_qx63)))"
+            "let balance_phase[3] = abs(180-abs(180/pi*ph(v(outp_qx63)/v(outn_qx63))))"
+            "let balance_db = vecmax(balance_gain)"
+            "let balance_deg = vecmax(balance_phase)"
+        } {
+            if {[string first \n$line\n $deck] < 0} {
+                lappend wrong $line
+            }
+        }
+        set wrong
+    } -result {}
+
+    test bench-1.14 {the existing fixtures keep the I input alone driven and the Q inputs at the bias} -body {
+        set deck [deck]
+        list [regexp -all -line {^Rq[pn]_\S+ bias q[pn]_\S+ 50$} $deck] [regexp -all -line {^Rq[pn]_\S+ sp_} $deck] \
+            [regexp -all -line {^Rq[pn]_\S+ sn_} $deck]
+    } -result {14 4 4}
+
     # DECK IN NGSPICE
 
     test bench-2.1 {the deck runs at every corner and prints a number for every figure} -body {
@@ -308,6 +392,52 @@ namespace eval ::bench_test {
         }
         set wrong
     } -result {}
+
+    test bench-2.5 {at tt every figure of the vga rows is printed exactly once, as a number} -body {
+        variable root
+        simulate tt
+        set log [slurp [file join [built] benches tt.log]]
+        set figures [regexp -all -inline {figure = "vga\.(\w+)"} [slurp [file join $root signoff phase_shifter.toml]]]
+        set wrong {}
+        foreach {- name} $figures {
+            set values [regexp -all -inline -line "^$name = (\\S+)\$" $log]
+            if {[llength $values] != 2 || ![dilvec::is_number [lindex $values 1]]} {
+                lappend wrong "$name: $values"
+            }
+        }
+        list [expr {[llength $figures] / 2 >= 14}] $wrong
+    } -result {1 {}}
+
+    # The stand-in cell is symmetric, so the four pairs agree to rounding.
+    test bench-2.6 {on the stand-in cell at tt the pairs agree and the outputs balance} -body {
+        set values [simulate tt]
+        set wrong {}
+        foreach name {ratio_ix_db ratio_qs_db ratio_qx_db twin_i_deg twin_q_deg path_q_deg balance_db balance_deg} {
+            set value [dict get $values $name]
+            if {abs($value) > 1e-6 || ($name ni {ratio_ix_db ratio_qs_db ratio_qx_db} && $value < 0)} {
+                lappend wrong "$name $value"
+            }
+        }
+        set wrong
+    } -result {}
+
+    # The off twin then sits in parallel with Q straight, so the Cbc feedthrough
+    # of the Q input no longer cancels and the other pairs move too.
+    test bench-2.7 {swapped collectors of Q crossed put it 180 deg from its twin at about its own gain} -body {
+        set values [variant q_crossed_swapped {
+            "XQQX1 LOADN QP" "XQQX1 LOADP QP" "XQQX2 LOADP QN" "XQQX2 LOADN QN"}]
+        list [expr {[dict get $values twin_q_deg] > 170}] [expr {abs([dict get $values ratio_qx_db]) < 3}] \
+            [expr {[dict get $values balance_db] < 1e-6}]
+    } -result {1 1 1}
+
+    test bench-2.8 {a Q straight pair at half size loses gain against I straight and turns from its twin} -body {
+        set values [variant q_straight_half {
+            "XQQS1 LOADP QP TAIL_QS VSS npn13G2 Nx=2" "XQQS1 LOADP QP TAIL_QS VSS npn13G2 Nx=1"
+            "XQQS2 LOADN QN TAIL_QS VSS npn13G2 Nx=2" "XQQS2 LOADN QN TAIL_QS VSS npn13G2 Nx=1"}]
+        list [expr {[dict get $values ratio_qs_db] < -1}] [expr {abs([dict get $values ratio_ix_db]) < 1}] \
+            [expr {[dict get $values twin_q_deg] > 1}] [expr {[dict get $values path_q_deg] > 1}] \
+            [expr {[dict get $values balance_db] < 1e-6}]
+    } -result {1 1 1 1 1}
 }
 
 namespace delete ::bench_test

@@ -2,6 +2,10 @@ namespace eval dilvec::bench {
     variable gain_codes {8 16 32 48 63}
     variable transconductance_codes {32 63}
 
+    # Each pair alone at one code, with I and Q driven alike
+    variable pairs {is ix qs qx}
+    variable pair_code 63
+
     # The self-heating pole of npn13G2 (rth times cth near 5 ns) lies near 30 MHz,
     # so the transconductance is read at 1 GHz, where the junction temperature no
     # longer follows the signal and the capacitances are still negligible.
@@ -87,9 +91,11 @@ proc dilvec::bench::vga {design sizing emitter} {
     variable sweep_low_ghz
     variable sweep_high_ghz
     variable sweep_step_ghz
+    variable pairs
+    variable pair_code
 
     set full_code [expr {(1 << [dict get $design dac_bits]) - 1}]
-    foreach code [concat $gain_codes $transconductance_codes] {
+    foreach code [concat $gain_codes $transconductance_codes $pair_code] {
         if {$code > $full_code} {
             dilvec::fail "the vga bench asks for code $code, above the full code $full_code of a [dict get $design dac_bits]-bit DAC"
         }
@@ -119,7 +125,7 @@ proc dilvec::bench::vga {design sizing emitter} {
         lshunt_rs=[Number [dict get $sizing vga.lshunt.rs_ohm]]\
         lshunt_cp=[Number [dict get $sizing vga.lshunt.cp_ff]]f"
     set tails {}
-    foreach code [lsort -integer -unique [concat $gain_codes $transconductance_codes]] {
+    foreach code [lsort -integer -unique [concat $gain_codes $transconductance_codes $pair_code]] {
         lappend tails [format "tail_c%02d=%s" $code [Number [Tail $sizing $code $full_code]]]
     }
     lappend lines ".param [join $tails]"
@@ -158,6 +164,12 @@ proc dilvec::bench::vga {design sizing emitter} {
     foreach code $transconductance_codes {
         lappend lines "* CODE $code, COLLECTORS HELD AT VCC"
         lappend lines {*}[Fixture [format t%02d $code] $code $source_ohm $load_ohm transconductance]
+        lappend lines ""
+    }
+    foreach pair $pairs {
+        lappend lines "* [string toupper [PairName $pair]] ALONE AT CODE $pair_code, I AND Q DRIVEN,\
+            LOADED BY THE SHUNT INDUCTORS AND $load_ohm OHM PER SIDE"
+        lappend lines {*}[Fixture [PairTag $pair] $pair_code $source_ohm $load_ohm gain $pair iq]
         lappend lines ""
     }
 
@@ -211,6 +223,8 @@ proc dilvec::bench::vga {design sizing emitter} {
     lappend names phase_spread_deg
     lappend lines "print $names"
     lappend lines ""
+    lappend lines {*}[PairFigures]
+    lappend lines ""
 
     set full [format c%02d [lindex $gain_codes end]]
     set gain "2*(v(outp_$full)-v(outn_$full))/(v(sp_$full)-v(sn_$full))"
@@ -235,19 +249,26 @@ proc dilvec::bench::vga {design sizing emitter} {
 
 # One cell with its sources and loads. A gain fixture has the shunt inductors
 # and the output terminations, a transconductance fixture holds both collectors
-# at VCC through ammeters. Only the I straight pair carries its code.
-proc dilvec::bench::Fixture {tag code source_ohm load_ohm kind} {
+# at VCC through ammeters. One pair carries the code and the other three
+# tail_off. The balun drives the I input alone, with Q held at the bias through
+# the source resistors, or drives I and Q alike (inputs iq).
+proc dilvec::bench::Fixture {tag code source_ohm load_ohm kind {on is} {inputs i}} {
     set lines {}
     lappend lines "Vsp_$tag sp_$tag bias dc 0 ac 0.5"
     lappend lines "Vsn_$tag sn_$tag bias dc 0 ac 0.5 180"
     lappend lines "Rsp_$tag sp_$tag ip_$tag $source_ohm"
     lappend lines "Rsn_$tag sn_$tag in_$tag $source_ohm"
-    lappend lines "Rqp_$tag bias qp_$tag $source_ohm"
-    lappend lines "Rqn_$tag bias qn_$tag $source_ohm"
-    lappend lines "Iis_$tag tis_$tag 0 {[format tail_c%02d $code]}"
-    lappend lines "Iix_$tag tix_$tag 0 {tail_off}"
-    lappend lines "Iqs_$tag tqs_$tag 0 {tail_off}"
-    lappend lines "Iqx_$tag tqx_$tag 0 {tail_off}"
+    if {$inputs eq "iq"} {
+        lappend lines "Rqp_$tag sp_$tag qp_$tag $source_ohm"
+        lappend lines "Rqn_$tag sn_$tag qn_$tag $source_ohm"
+    } else {
+        lappend lines "Rqp_$tag bias qp_$tag $source_ohm"
+        lappend lines "Rqn_$tag bias qn_$tag $source_ohm"
+    }
+    foreach pair {is ix qs qx} {
+        set current [expr {$pair eq $on ? [format tail_c%02d $code] : "tail_off"}]
+        lappend lines "I${pair}_$tag t${pair}_$tag 0 {$current}"
+    }
     if {$kind eq "gain"} {
         lappend lines "Xlp_$tag loadp_$tag vcc shunt_inductor"
         lappend lines "Xln_$tag loadn_$tag vcc shunt_inductor"
@@ -262,5 +283,58 @@ proc dilvec::bench::Fixture {tag code source_ohm load_ohm kind} {
         lappend nets ${port}_$tag
     }
     lappend lines "Xdut_$tag [join $nets] vcc 0 vga"
+    return $lines
+}
+
+# PAIRS ALONE
+proc dilvec::bench::PairName {pair} {
+    return [dict get {is "I straight" ix "I crossed" qs "Q straight" qx "Q crossed"} $pair]
+}
+
+proc dilvec::bench::PairTag {pair} {
+    variable pair_code
+    return [format %s%02d $pair $pair_code]
+}
+
+# The gain of each pair over that of I straight, the phase of each crossed pair
+# from its straight twin and of Q straight from I straight, and the worst balance
+# of the two outputs. Every fixture has the same source, so the ratios of the
+# differential outputs are the ratios of the gains.
+proc dilvec::bench::PairFigures {} {
+    variable pairs
+    variable pair_code
+
+    set lines {}
+    set names {}
+    lappend lines "* EACH PAIR ALONE AT CODE $pair_code"
+    foreach pair $pairs {
+        set tag [PairTag $pair]
+        lappend lines "let pair_$pair = v(outp_$tag)-v(outn_$tag)"
+    }
+    foreach pair [lrange $pairs 1 end] {
+        lappend lines "let ratio_${pair}_db = db(pair_$pair/pair_is)"
+        lappend names ratio_${pair}_db
+    }
+    lappend lines "* ph() wraps into (-pi, pi\], so each distance below lies in 0 to 180 deg. The outer"
+    lappend lines "* abs() only drops the sign of rounding noise, which a lone max would refuse."
+    lappend lines "let twin_i_deg = abs(180-abs(180/pi*ph(pair_ix/pair_is)))"
+    lappend lines "let twin_q_deg = abs(180-abs(180/pi*ph(pair_qx/pair_qs)))"
+    lappend lines "let path_q_deg = abs(180/pi*ph(pair_qs/pair_is))"
+    lappend names twin_i_deg twin_q_deg path_q_deg
+
+    lappend lines "let balance_gain = vector([llength $pairs])"
+    lappend lines "let balance_phase = vector([llength $pairs])"
+    set index 0
+    foreach pair $pairs {
+        set tag [PairTag $pair]
+        set ratio "v(outp_$tag)/v(outn_$tag)"
+        lappend lines "let balance_gain\[$index\] = abs(db($ratio))"
+        lappend lines "let balance_phase\[$index\] = abs(180-abs(180/pi*ph($ratio)))"
+        incr index
+    }
+    lappend lines "let balance_db = vecmax(balance_gain)"
+    lappend lines "let balance_deg = vecmax(balance_phase)"
+    lappend names balance_db balance_deg
+    lappend lines "print $names"
     return $lines
 }
