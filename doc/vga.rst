@@ -226,7 +226,7 @@ each at 60 GHz.
        and of the distance of its phase from 180 deg
 
 The values below come from ``signoff run signoff/phase_shifter.toml --only
-spec -v`` on the extraction of the layout as built from this change.
+spec -v`` on the extraction of the layout, run on commit e85398d.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +377,14 @@ are there for the faults of one device or one output capacitor, which the
 ratio and twin rows may miss. A swapped pair also spoils the cancellation of
 its input's Cbc feedthrough in the fixtures where it is off, so it moves the
 figures of the other pairs as well.
+
+The 2 deg of balance_deg on the extraction comes from the two collector
+nodes. In build/extracted/vga.spice (``signoff extract``) LOADP has 8.86 fF to
+VSS and LOADN 7.59 fF, because LOADP rises straight to COP while LOADN reaches
+CON over the Metal4 spine. The tank holds about 82 fF at 60 GHz with a loaded
+Q of 2.5, so the 1.27 fF difference detunes the two halves by Q times
+1.27/82 = 0.039 rad, or 2.2 deg by hand. The differential gain hardly sees
+it, and the layout of the top cell can even the two nodes out.
 
 The fault q_crossed_collectors_swapped of signoff/phase_shifter.toml guards
 these rows. It connects XQQX1 to LOADP and XQQX2 to LOADN in dilvec's
