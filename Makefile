@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 DILVEC := bin/dilvec
 SCHEMATIC_CELLS := vga polyphase
 BENCH_CELLS := vga
-LAYOUT_CELLS := vga
+LAYOUT_CELLS := vga polyphase
 SOURCES := design/phase_shifter.tcl signoff/phase_shifter.limits.toml $(wildcard lib/dilvec/*.tcl)
 
 .PHONY: all size schematics netlists benches layout views states-schematic vga-faults test signoff clean
@@ -50,8 +50,12 @@ views: schematics netlists benches
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Magic exits 0 on a failed script, so each layout script ends Magic with exit 1 itself.
+# A script that Tcl cannot even parse still leaves Magic exiting 0, so the rule also
+# checks that a new GDS was written.
 build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/npn13g2.py layout/gds_post.py
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl </dev/null
+	test -f $@
 
 # STATES ON THE SCHEMATIC
 # The pair is characterised and the 32 states are chosen and simulated at each

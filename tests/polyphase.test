@@ -315,11 +315,11 @@ namespace eval ::polyphase_test {
     # RPPD OF THE POLYPHASE AGAINST NGSPICE
     # One rppd of the drawn R driven from each end in turn, the other end on
     # a 0 V source and the body at ground
-    proc rppd_deck {} {
+    proc rppd_deck {{postsim 0}} {
         set corner [dict get [design_elements] corner]
         set sizing [dict get [design_elements] sizing]
-        set geometry "w=[dict get $sizing poly.r.w_um]u l=[dict get $sizing poly.r.l_um]u b=0"
-        set lines [list "rppd of the polyphase R as a two-port at 60 GHz" \
+        set geometry "w=[dict get $sizing poly.r.w_um]u l=[dict get $sizing poly.r.l_um]u b=0 postsim=$postsim"
+        set lines [list "rppd of the polyphase R as a two-port at 60 GHz, postsim $postsim" \
             "* written by tests/polyphase.test" \
             ".lib cornerRES.lib res_[dict get $corner res]" \
             ".temp [dict get $corner temp]" \
@@ -365,12 +365,12 @@ namespace eval ::polyphase_test {
     }
 
     # The parts of a two-port that miss ngspice's by more than the tolerance
-    proc rppd_misses {two_port} {
+    proc rppd_misses {two_port {postsim 0}} {
         variable rppd_tolerance
         set missed {}
         foreach name {y11 y21 y22 y12} {
             foreach part {real imaginary} value [dict get $two_port $name] {
-                set simulated [figure rppd [rppd_deck] ${name}_$part]
+                set simulated [figure rppd_$postsim [rppd_deck $postsim] ${name}_$part]
                 if {abs($value - $simulated) > $rppd_tolerance * abs($simulated)} {
                     lappend missed [format "%s %s: dilvec %.6g, ngspice %.6g" $name $part $value $simulated]
                 }
@@ -389,5 +389,122 @@ namespace eval ::polyphase_test {
         set missed [rppd_misses [outer_two_port [dict get [design_elements] elements r] [expr {2.0 * $pi * 60e9}]]]
         lmap line $missed {lrange $line 0 1}
     } -result {{y11 imaginary:} {y21 imaginary:} {y22 imaginary:} {y12 imaginary:}}
+
+    # An extracted rppd carries postsim = 1, which leaves less in the model
+    proc extracted_r {} {
+        set corner [dict get [design_elements] corner]
+        set sizing [dict get [design_elements] sizing]
+        set models [dilvec::size::models [dilvec::kit::root] $corner]
+        set resistor [dilvec::output::rppd [dict get $models rppd] [dict get $sizing poly.r.w_um] [dict get $sizing poly.r.l_um] \
+            [dict get $corner temp] 1]
+        return [dict create ohm [dict get $resistor ohm] end [dict get $resistor end_f] \
+            body [dict get $resistor body] contact [dict get $resistor contact]]
+    }
+
+    test polyphase-4.3 {rppd with postsim 1 in dilvec's network against ngspice at 60 GHz} -body {
+        variable pi
+        rppd_misses [rppd_two_port [extracted_r] [expr {2.0 * $pi * 60e9}]] 1
+    } -result {}
+
+    test polyphase-4.4 {postsim 1 takes 1.1 ohm from each contact of a 4 um rppd, and postsim 0 against it fails} -body {
+        variable pi
+        set plain [dict get [design_elements] elements r]
+        set extracted [extracted_r]
+        list [format %.3f [expr {[dict get $plain contact] - [dict get $extracted contact]}]] \
+            [expr {[llength [rppd_misses [rppd_two_port $plain [expr {2.0 * $pi * 60e9}]] 1]] > 0}]
+    } -result {1.125 1}
+
+    # DRAWN POLYPHASE FROM A NETLIST
+    proc stand_in {{route 0.0}} {
+        variable cases
+        source [file join $cases polyphase_sizing.tcl]
+        set design [dilvec::design::load [dilvec::design::default_path $::root]]
+        dict set design poly_route_ohm $route
+        set limits [dilvec::kit::limits [dilvec::size::limits_path $::root]]
+        set corner [dilvec::kit::corner $limits tt]
+        set models [dilvec::size::models [dilvec::kit::root] $corner]
+        return [dict create design $design sizing [array get sizing] corner $corner models $models]
+    }
+
+    proc drawn_ratio {case {pairs {}}} {
+        variable cases
+        variable pi
+        set stand_in [stand_in]
+        dict with stand_in {}
+        set elements [dilvec::polyphase::elements $design $sizing $models $corner]
+        set read [dilvec::polyphase::netlist [file join $cases $case]]
+        dict set elements drawn [dilvec::polyphase::drawn $read $models [dict get $corner temp]]
+        dilvec::polyphase::ratio $elements [expr {2.0 * $pi * 60e9}] $pairs
+    }
+
+    proc sized_ratio {route {pairs {}}} {
+        variable pi
+        set stand_in [stand_in $route]
+        dict with stand_in {}
+        set elements [dilvec::polyphase::elements $design $sizing $models $corner [expr {$route > 0.0}]]
+        dilvec::polyphase::ratio $elements [expr {2.0 * $pi * 60e9}] $pairs
+    }
+
+    # dB and deg apart, rounded
+    proc apart {a b} {
+        list [format %.4f [expr {20.0 * log10([dilvec::vector::magnitude $a] / [dilvec::vector::magnitude $b])}]] \
+            [format %.4f [dilvec::vector::phase_difference [dilvec::vector::phase_deg $a] [dilvec::vector::phase_deg $b]]]
+    }
+
+    test polyphase-5.1 {the drawn case is read with its continuation line and scale suffixes} -body {
+        variable cases
+        set read [dilvec::polyphase::netlist [file join $cases polyphase_drawn.spice]]
+        set parts [dict get $read parts]
+        list [dict get $read ports] [llength $parts] \
+            [lmap part $parts {dict get $part kind}] \
+            [lmap part [lrange $parts 2 2] {list [dict get $part w_um] [dict get $part l_um] [dict get $part postsim]}] \
+            [lmap part [lrange $parts 12 end] {format %.4g [dict get $part value]}]
+    } -result {{rfp rfn bias ip in qp qn vss} 17 {cmim rppd rppd cmim cmim rppd cmim rppd rppd cmim cmim rppd resistor resistor resistor resistor resistor} {{4.0 1.2 0}} {4 4 4 4 0.001}}
+
+    test polyphase-5.2 {the schematic netlist gives the sized network's Q/I, unloaded and loaded} -body {
+        variable pi
+        set omega [expr {2.0 * $pi * 60e9}]
+        set pairs [loads 40e-15 30e-15 $omega]
+        list [apart [drawn_ratio polyphase_schematic.spice] [sized_ratio 0.0]] \
+            [apart [drawn_ratio polyphase_schematic.spice $pairs] [sized_ratio 0.0 $pairs]]
+    } -result {{0.0000 0.0000} {0.0000 0.0000}}
+
+    # The sizing adds the route inside the contacts, the drawn case outside
+    # them, so the end capacitance sits 4 ohm further from the output and the
+    # angle moves by a few hundredths of a degree.
+    test polyphase-5.3 {4 ohm routes in the drawn case match poly_route_ohm 4 in the sizing, and not 0 or 8} -body {
+        set drawn [drawn_ratio polyphase_drawn.spice]
+        lassign [apart $drawn [sized_ratio 4.0]] level angle
+        list [expr {abs($level) < 0.001}] [expr {abs($angle) < 0.05}] \
+            [expr {abs([lindex [apart $drawn [sized_ratio 0.0]] 0]) > 0.2}] \
+            [expr {abs([lindex [apart $drawn [sized_ratio 8.0]] 0]) > 0.2}]
+    } -result {1 1 1 1}
+
+    test polyphase-5.4 {a part the polyphase does not have, or a broken line, fails} -body {
+        variable cases
+        set result {}
+        foreach name {mos multiplier bent width value negative unended inductor} {
+            if {[catch {dilvec::polyphase::netlist [file join $cases polyphase_drawn_$name.spice]} message options]} {
+                lappend result [list $name [dict get $options -errorcode] [regsub {^.*?: } $message {}]]
+            } else {
+                lappend result [list $name passed]
+            }
+        }
+        join $result \n
+    } -result {mos DILVEC {'X4 QP ap VSS VSS sg13_lv_nmos w=4u l=0.13u' is neither an rppd nor a cap_cmim}
+multiplier DILVEC {'X5 qp_r bias_q VSS rppd w=4u l=1.2u m=2' has m other than 1}
+bent DILVEC {'X8 an in_r VSS rppd w=4u l=1.2u b=1' has b other than 0}
+width DILVEC {'X9 IN BIAS cap_cmim l=4u' has no positive w}
+value DILVEC {cannot read the value 4.0ohm in 'Rw1 in_r IN 4.0ohm'}
+negative DILVEC {'Rw1 in_r IN -4.0' is not positive}
+unended DILVEC {no complete subcircuit polyphase}
+inductor DILVEC {cannot read 'Lw4 bias_q BIAS 1p'}}
+
+    test polyphase-5.5 {a polyphase with a port missing fails} -body {
+        set stand_in [stand_in]
+        set read [dict create ports {rfp rfn bias ip in qp qn} parts {}]
+        catch {dilvec::polyphase::drawn $read [dict get $stand_in models] 27.0} message
+        set message
+    } -result {the polyphase has the ports rfp rfn bias ip in qp qn, 8 expected (RFP RFN BIAS IP IN QP QN VSS)}
 }
 namespace delete ::polyphase_test

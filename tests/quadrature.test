@@ -18,7 +18,7 @@ namespace eval ::quadrature_test {
         amplitude_57_db phase_57_deg predicted_amplitude_57_db predicted_phase_57_deg
         amplitude_60_db phase_60_deg predicted_amplitude_60_db predicted_phase_60_deg
         amplitude_64_db phase_64_deg predicted_amplitude_64_db predicted_phase_64_deg
-        gap_db gap_deg
+        sized_amplitude_60_db sized_phase_60_deg gap_db gap_deg
     }
 
     # HELPERS

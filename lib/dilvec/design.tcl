@@ -27,6 +27,7 @@ namespace eval dilvec::design {
         poly_block_ff     {number 1 10000}
         poly_bias_ohm     {number 10 100000}
         poly_bias_width_um {number 0.1 100}
+        poly_route_ohm    {number 0 100}
         emitter_node_ff   {number 0 1000}
     }
 }

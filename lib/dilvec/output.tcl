@@ -29,9 +29,11 @@ proc dilvec::output::rppd_model {kit_root corner} {
 # um: ngspice reports weff_um = w + 0.012 um for this card and about 0.2 fF
 # per end, which the SI reading would make vanish. The body follows tc1 and
 # tc2 from 27 C and the contacts tc1rc, as ngspice gives within 0.01 %.
-proc dilvec::output::rppd {model w_um l_um {temp_c 27.0}} {
+# An extracted rppd carries postsim = 1, which leaves the contacts and the
+# end capacitance that the extraction draws out of the model.
+proc dilvec::output::rppd {model w_um l_um {temp_c 27.0} {postsim 0}} {
     set variables [dict create]
-    set given [dict create w [expr {$w_um * 1e-6}] l [expr {$l_um * 1e-6}] b 0.0]
+    set given [dict create w [expr {$w_um * 1e-6}] l [expr {$l_um * 1e-6}] b 0.0 postsim $postsim]
     dict for {key text} [dict get $model params] {
         if {[dict exists $given $key]} {
             dict set variables $key [dict get $given $key]

@@ -97,10 +97,17 @@ proc dilvec::quadrature::measured {columns count} {
 }
 
 # dilvec's Q over I on its network model with the straight pairs at code and
-# the crossed pairs off, from the pair matrices of each frequency (a dict
-# from the code to one flat list of 32 numbers per frequency)
-proc dilvec::quadrature::predicted {design sizing models corner matrices code} {
-    set model [dilvec::states::model $design $sizing $models $corner [dict create matrix $matrices]]
+# the crossed pairs off, from the pair matrices at each frequency (a dict
+# from the code to one flat list of 32 numbers per frequency). The polyphase
+# is the one that the bench simulates, read from its netlist, or with no
+# netlist the sized one.
+proc dilvec::quadrature::predicted {design sizing models corner frequencies matrices code {netlist ""}} {
+    set elements [dilvec::polyphase::elements $design $sizing $models $corner]
+    if {$netlist ne ""} {
+        dict set elements drawn [dilvec::polyphase::drawn [dilvec::polyphase::netlist $netlist] $models [dict get $corner temp]]
+    }
+    set full [expr {[dilvec::pair::code_count $design] - 1}]
+    set model [dilvec::states::assemble $elements $frequencies [dict create matrix $matrices] $full]
     return [dilvec::states::balance $model $code $code]
 }
 
@@ -198,18 +205,30 @@ proc dilvec::quadrature::run {root args} {
     }
 
     set middle [expr {[dilvec::pair::code_count $design] / 2}]
-    set measured [measured $columns [llength $band]]
-    set matrices [dilvec::pair::matrices $columns [list 0 $middle] [llength $band]]
-    set predicted [predicted $design $sizing $models $corner $matrices $middle]
+    set whole [measured $columns [llength $band]]
+    set measured [lmap index $indices {lindex $whole $index}]
+    set matrices [dict create]
+    dict for {code points} [dilvec::pair::matrices $columns [list 0 $middle] [llength $band]] {
+        dict set matrices $code [lmap index $indices {lindex $points $index}]
+    }
+    set frequencies [lmap index $indices {lindex $band $index}]
+    set predicted [predicted $design $sizing $models $corner $frequencies $matrices $middle [dict get $options --netlist]]
+    set sized [predicted $design $sizing $models $corner $frequencies $matrices $middle]
 
     set lines {}
-    foreach ghz $points_ghz index $indices {
-        lassign [lindex $measured $index] level angle
+    foreach ghz $points_ghz measured_point $measured predicted_point $predicted {
+        lassign $measured_point level angle
         lappend lines "amplitude_${ghz}_db = [format %.4f $level]" "phase_${ghz}_deg = [format %.3f $angle]"
-        lassign [lindex $predicted $index] level angle
+        lassign $predicted_point level angle
         lappend lines "predicted_amplitude_${ghz}_db = [format %.4f $level]" "predicted_phase_${ghz}_deg = [format %.3f $angle]"
     }
-    lassign [gap $measured $predicted $indices] level angle
+    lassign [lindex $sized [lsearch -exact $points_ghz 60]] level angle
+    lappend lines "sized_amplitude_60_db = [format %.4f $level]" "sized_phase_60_deg = [format %.3f $angle]"
+    set every {}
+    for {set index 0} {$index < [llength $points_ghz]} {incr index} {
+        lappend every $index
+    }
+    lassign [gap $measured $predicted $every] level angle
     lappend lines "gap_db = [format %.4f $level]" "gap_deg = [format %.3f $angle]"
     puts [join $lines \n]
 }

@@ -1,0 +1,254 @@
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+set here [file dirname [file normalize [info script]]]
+set out build/layout
+
+# WIRES
+set bus 2.0          ;# AP and AN buses and their drops, Metal5
+set feed 2.0         ;# feeds from the DC blocks to the buses, Metal5
+set step 1.6         ;# via pads at the ends of each feed's Metal4 step
+set output 2.0       ;# IP IN QP QN RFP RFN, TopMetal1
+set bias 2.0         ;# BIAS rail and risers, Metal5
+set column_gap 1.2   ;# between the device columns
+set block_gap 2.4    ;# between CBP and CBN, against their coupling
+set gap 0.6          ;# clearance between neighbouring wires
+set ring 0.8         ;# substrate ring, Metal1 over psc
+set ring_space 1.0   ;# from the ring to the nearest wire or device
+set topmetal 1.64    ;# least TopMetal1 width
+
+# Magic's grid is 5 nm
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Metal levels low to high over one box, each via inset so that both metals enclose it.
+# TopMetal1 must enclose TopVia1 by 0.32 um more than Magic's via5 area holds.
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        paint_box metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.32 : 0.05}]
+        paint_box via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc label_box {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+# Make a device and return its width and height. Magic refuses a copy of a cell on top of
+# another, so each device starts at its own place off to the side until it is placed.
+proc generate {name kind args} {
+    global parked
+    box [um [incr parked 100]] 0 [um $parked] 0
+    magic::gencell sg13g2::$kind $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Move a device so that its lower left corner lands on a point, since 'move to' does not
+# place a generated cell by its box
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
+    move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
+}
+
+proc terminal {name pin} {
+    findlabel $name/$pin
+    return [lrange [box values] 0 1]
+}
+
+set parked 0
+
+proc build {} {
+    global here out sizing bus feed step output bias column_gap block_gap gap ring ring_space topmetal
+
+    source build/sizing.tcl
+    file mkdir $out
+    file delete $out/polyphase_magic.gds $out/polyphase.gds
+
+    load polyphase
+    box 0 0 0 0
+
+    # DEVICES
+    foreach name {CBP CBN} {
+        lassign [generate $name cap_cmim w $sizing(poly.block.w_um) l $sizing(poly.block.l_um)] block_w block_h
+    }
+    foreach name {RBP RBN} {
+        lassign [generate $name rppd w $sizing(poly.bias.w_um) l $sizing(poly.bias.l_um) bar 0 guard 0] bias_w bias_h
+    }
+    foreach name {RIP RIN RQP RQN} {
+        lassign [generate $name rppd w $sizing(poly.r.w_um) l $sizing(poly.r.l_um) bar 0 guard 0] r_w r_h
+    }
+    foreach name {CIP CIN CQP CQN} {
+        lassign [generate $name cap_cmim w $sizing(poly.c.w_um) l $sizing(poly.c.l_um)] c_w c_h
+    }
+
+    # COLUMNS
+    # Each output has a column of its R and its C. An R with a Metal2 strap at each end fills
+    # the height of a C, so that the I columns (R under C) and the Q columns (C under R)
+    # put every wire at the same height.
+    set reach [expr {($c_h - $r_h) / 2.0}]
+    if {$reach < 0} {
+        error "the polyphase R ($r_h um) is longer than its C ($c_h um)"
+    }
+    set column [expr {max($r_w, $c_w)}]
+    set inner [expr {($column + $column_gap) / 2.0}]
+    set outer [expr {$inner + $column + $column_gap}]
+    set columns [list IP [expr {-$inner}] AP IN [expr {-$outer}] AN QP $inner AP QN $outer AN]
+
+    # LEVELS
+    set block_y1 [expr {$ring + $ring_space}]
+    set block_y2 [expr {$block_y1 + $block_h}]
+    set step_low [expr {$block_y2 + $gap}]
+    set an_bus [expr {$step_low + $step + $gap}]
+    set step_high [expr {$an_bus + $bus + $gap}]
+    set an_jog $step_high
+    set ap_jog [expr {$an_jog + $feed + $gap}]
+    set ap_bus [expr {$ap_jog + $feed + $gap}]
+    set column_y1 [expr {$ap_bus + $bus + $gap}]
+    set link_y1 [expr {$column_y1 + $c_h}]
+    set link_y2 [expr {$link_y1 + $topmetal + $gap}]
+    set column_y2 [expr {$link_y2 + $c_h}]
+    set rail [expr {$column_y2 + $gap}]
+    set top [expr {$rail + $bias + $ring_space + $ring}]
+
+    # The BIAS risers pass outside the columns and drop onto the bias rppd beside the DC blocks.
+    set side [expr {max($outer + $column / 2.0, $block_gap / 2.0 + $block_w) + $gap + $bias / 2.0}]
+    set edge [expr {$side + $bias / 2.0 + $ring_space + $ring}]
+
+    # SUBSTRATE RING
+    set contact 0.12
+    foreach {x1 y1 x2 y2} [list -$edge 0 $edge $ring -$edge [expr {$top - $ring}] $edge $top \
+                               -$edge 0 [expr {$ring - $edge}] $top [expr {$edge - $ring}] 0 $edge $top] {
+        paint_box metal1 $x1 $y1 $x2 $y2
+        paint_box psd $x1 $y1 $x2 $y2
+        paint_box psc [expr {$x1 + $contact}] [expr {$y1 + $contact}] [expr {$x2 - $contact}] [expr {$y2 - $contact}]
+    }
+    label_box VSS metal1 -$edge 0 [expr {$ring - $edge}] $ring
+
+    # DC BLOCKS AND INPUTS
+    foreach {name port sign} {CBP RFP -1 CBN RFN 1} {
+        set x1 [expr {$sign < 0 ? -$block_gap / 2.0 - $block_w : $block_gap / 2.0}]
+        place $name $x1 $block_y1
+        set middle [expr {$x1 + $block_w / 2.0}]
+        paint_box metal6 [expr {$middle - $output / 2.0}] 0 [expr {$middle + $output / 2.0}] [expr {$block_y1 + $block_h / 2.0}]
+        label_box $port metal6 [expr {$middle - $output / 2.0}] 0 [expr {$middle + $output / 2.0}] $output
+    }
+
+    # FEEDS
+    # AP must pass under the AN bus to reach its own bus, so it steps down to Metal4 there.
+    # AN takes the same step so that both inputs see the same series resistance. Each feed
+    # then turns to the centre line, so that the I and Q branches of its bus are equal.
+    set riser [expr {$feed + $gap}]
+    foreach {net sign jog} [list AP -1 $ap_jog AN 1 $an_jog] {
+        set x1 [expr {$sign * $riser - $feed / 2.0}]
+        set x2 [expr {$sign * $riser + $feed / 2.0}]
+        paint_box metal5 $x1 [expr {$block_y2 - $gap}] $x2 [expr {$step_low + $step}]
+        stack 4 5 $x1 $step_low $x2 [expr {$step_low + $step}]
+        paint_box metal4 $x1 $step_low $x2 [expr {$step_high + $step}]
+        stack 4 5 $x1 $step_high $x2 [expr {$step_high + $step}]
+        paint_box metal5 $x1 $step_high $x2 [expr {$jog + $feed}]
+        paint_box metal5 [expr {min($x1, -$feed / 2.0)}] $jog [expr {max($x2, $feed / 2.0)}] [expr {$jog + $feed}]
+    }
+    paint_box metal5 [expr {-$feed / 2.0}] [expr {$an_bus + $bus}] [expr {$feed / 2.0}] $an_jog
+    paint_box metal5 [expr {-$feed / 2.0}] [expr {$ap_jog + $feed}] [expr {$feed / 2.0}] $ap_bus
+
+    # BUSES
+    paint_box metal5 [expr {-$inner - $bus / 2.0}] $ap_bus [expr {$inner + $bus / 2.0}] [expr {$ap_bus + $bus}]
+    paint_box metal5 [expr {-$outer - $bus / 2.0}] $an_bus [expr {$outer + $bus / 2.0}] [expr {$an_bus + $bus}]
+
+    # POLYPHASE COLUMNS
+    # Both ends of each R leave on Metal2 and climb only outside the R's own height, because
+    # the capacitance between the two ends of an I resistor turns the I output by about
+    # 1.7 deg per fF at 60 GHz. The link climbs to TopMetal1 and runs to the middle of the C.
+    foreach {port x input} $columns {
+        # drops from the bus and to the rail
+        set bus_y [expr {$input eq "AP" ? $ap_bus : $an_bus}]
+        set x1 [expr {$x - $bus / 2.0}]
+        set x2 [expr {$x + $bus / 2.0}]
+        paint_box metal5 $x1 [expr {$bus_y + $bus}] $x2 [expr {$column_y1 + $gap / 2.0}]
+        paint_box metal5 $x1 [expr {$column_y2 - $gap / 2.0}] $x2 [expr {$rail + $bias}]
+
+        set r_name R$port
+        set c_name C$port
+        if {[string index $port 0] eq "I"} {
+            set r_y $column_y1
+            set c_y $link_y2
+        } else {
+            set c_y $column_y1
+            set r_y $link_y2
+        }
+        place $c_name [expr {$x - $c_w / 2.0}] $c_y
+        place $r_name [expr {$x - $r_w / 2.0}] [expr {$r_y + $reach}]
+
+        set pad_x1 [expr {$x - ($column - $column_gap) / 2.0}]
+        set pad_x2 [expr {$x + ($column - $column_gap) / 2.0}]
+        set low [lindex [terminal $r_name R2] 1]
+        set high [lindex [terminal $r_name R1] 1]
+        set middle [expr {$c_y + $c_h / 2.0}]
+        if {$r_y == $column_y1} {
+            # I column, R under C
+            paint_box metal2 $pad_x1 $column_y1 $pad_x2 $low
+            stack 2 5 $pad_x1 [expr {$column_y1 - $bus}] $pad_x2 $column_y1
+            paint_box metal2 $pad_x1 $high $pad_x2 $link_y1
+            stack 2 6 $pad_x1 $link_y1 $pad_x2 [expr {$link_y1 + $topmetal}]
+            paint_box metal6 $pad_x1 $link_y1 $pad_x2 $middle
+        } else {
+            # Q column, C under R
+            paint_box metal6 $pad_x1 $middle $pad_x2 $link_y2
+            stack 2 6 $pad_x1 [expr {$link_y2 - $topmetal}] $pad_x2 $link_y2
+            paint_box metal2 $pad_x1 $link_y2 $pad_x2 $low
+            paint_box metal2 $pad_x1 $high $pad_x2 $column_y2
+            stack 2 5 $pad_x1 $column_y2 $pad_x2 [expr {$column_y2 + $bus}]
+        }
+
+        # output from the link to the top edge
+        paint_box metal6 [expr {$x - $output / 2.0}] $link_y1 [expr {$x + $output / 2.0}] $top
+        label_box $port metal6 [expr {$x - $output / 2.0}] [expr {$top - $output}] [expr {$x + $output / 2.0}] $top
+    }
+
+    # BIAS
+    paint_box metal5 [expr {-$side - $bias / 2.0}] $rail [expr {$side + $bias / 2.0}] [expr {$rail + $bias}]
+    label_box BIAS metal5 [expr {-$side - $bias / 2.0}] $rail [expr {-$side + $bias / 2.0}] [expr {$rail + $bias}]
+    foreach {name sign} {RBP -1 RBN 1} {
+        set x [expr {$sign * $side}]
+        set y1 [expr {$block_y1 + ($block_h - $bias_h) / 2.0}]
+        set y2 [expr {$y1 + $bias_h}]
+        place $name [expr {$x - $bias_w / 2.0}] $y1
+        set low [lindex [terminal $name R2] 1]
+        set high [lindex [terminal $name R1] 1]
+        set x1 [expr {$x - $bias / 2.0}]
+        set x2 [expr {$x + $bias / 2.0}]
+        stack 2 5 $x1 $high $x2 [expr {$y2 + $bias}]
+        paint_box metal5 $x1 $high $x2 $rail
+        stack 2 5 $x1 [expr {$y1 - $bias}] $x2 $low
+        set block_edge [expr {$sign * ($block_gap / 2.0 + $block_w)}]
+        paint_box metal5 [expr {min($x, $block_edge)}] [expr {$y1 - $bias}] [expr {max($x, $block_edge)}] $low
+    }
+
+    # GDS
+    select top cell
+    gds write $out/polyphase_magic.gds
+    exec klayout -zz -rd gds=$out/polyphase_magic.gds -rd out=$out/polyphase.gds -r $here/gds_post.py >@ stdout 2>@ stderr
+}
+
+# Magic goes on after a failing script and exits with 0, so report and exit here.
+if {[catch build]} {
+    puts stderr "polyphase.tcl: $::errorInfo"
+    exit 1
+}
+quit -noprompt
