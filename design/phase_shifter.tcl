@@ -52,4 +52,4 @@ target poly_bias_width_um 1.0
 # Resistance that the drawn cell adds in series with each R: the contacts of
 # the rppd heads as Magic extracts them, the vias and the routes. It is fitted
 # to the extraction of the drawn polyphase, so that C balances the drawn cell.
-target poly_route_ohm     7.0
+target poly_route_ohm     10.0

@@ -9,13 +9,14 @@ set bus 2.0          ;# AP and AN buses and their drops, Metal5
 set feed 2.0         ;# feeds from the DC blocks to the buses, Metal5
 set step 1.6         ;# via pads at the ends of each feed's Metal4 step
 set output 2.0       ;# IP IN QP QN RFP RFN, TopMetal1
+set lead 2.0         ;# return end of each R, Metal2 to Metal5
 set bias 2.0         ;# BIAS rail and risers, Metal5
 set column_gap 1.2   ;# between the device columns
 set block_gap 2.4    ;# between CBP and CBN, against their coupling
 set gap 0.6          ;# clearance between neighbouring wires
 set ring 0.8         ;# substrate ring, Metal1 over psc
 set ring_space 1.0   ;# from the ring to the nearest wire or device
-set topmetal 1.64    ;# least TopMetal1 width
+set topmetal 1.64    ;# least TopMetal1 width and space
 
 # Magic's grid is 5 nm
 proc um {value} {
@@ -71,10 +72,21 @@ proc terminal {name pin} {
     return [lrange [box values] 0 1]
 }
 
+# Widen the Metal1 over one end of an R drawn without its own Metal2 strip to the 0.29 um
+# that the generator draws, join it to Metal2 over a part of its width only and return
+# the edge of that via away from the R
+proc tap {name pin width x1 x2 direction} {
+    lassign [terminal $name $pin] x y
+    paint_box metal1 [expr {$x - $width / 2.0 + 0.02}] [expr {$y - 0.145}] [expr {$x + $width / 2.0 - 0.02}] [expr {$y + 0.145}]
+    paint_box metal1 $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    paint_box via1 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+    return [expr {$y + $direction * 0.14}]
+}
+
 set parked 0
 
 proc build {} {
-    global here out sizing bus feed step output bias column_gap block_gap gap ring ring_space topmetal
+    global here out sizing bus feed step output lead bias column_gap block_gap gap ring ring_space topmetal
 
     source build/sizing.tcl
     file mkdir $out
@@ -91,7 +103,7 @@ proc build {} {
         lassign [generate $name rppd w $sizing(poly.bias.w_um) l $sizing(poly.bias.l_um) bar 0 guard 0] bias_w bias_h
     }
     foreach name {RIP RIN RQP RQN} {
-        lassign [generate $name rppd w $sizing(poly.r.w_um) l $sizing(poly.r.l_um) bar 0 guard 0] r_w r_h
+        lassign [generate $name rppd w $sizing(poly.r.w_um) l $sizing(poly.r.l_um) bar 0 guard 0 vias 0] r_w r_h
     }
     foreach name {CIP CIN CQP CQN} {
         lassign [generate $name cap_cmim w $sizing(poly.c.w_um) l $sizing(poly.c.l_um)] c_w c_h
@@ -106,7 +118,14 @@ proc build {} {
         error "the polyphase R ($r_h um) is longer than its C ($c_h um)"
     }
     set column [expr {max($r_w, $c_w)}]
-    set inner [expr {($column + $column_gap) / 2.0}]
+    set plate [expr {$sizing(poly.c.w_um) / 2.0}]
+    set r_width $sizing(poly.r.w_um)
+    set half [expr {($column - $column_gap) / 2.0}]
+
+    # The inner columns stand apart by room for a BIAS shield in TopMetal1 on the centre
+    # line, so that IP and QP do not couple where IN and QN cannot.
+    set inner [expr {max(($column + $column_gap) / 2.0, $plate + $topmetal + $topmetal / 2.0)}]
+    set inner [expr {ceil($inner * 100) / 100.0}]
     set outer [expr {$inner + $column + $column_gap}]
     set columns [list IP [expr {-$inner}] AP IN [expr {-$outer}] AN QP $inner AP QN $outer AN]
 
@@ -168,20 +187,22 @@ proc build {} {
     paint_box metal5 [expr {-$feed / 2.0}] [expr {$ap_jog + $feed}] [expr {$feed / 2.0}] $ap_bus
 
     # BUSES
-    paint_box metal5 [expr {-$inner - $bus / 2.0}] $ap_bus [expr {$inner + $bus / 2.0}] [expr {$ap_bus + $bus}]
-    paint_box metal5 [expr {-$outer - $bus / 2.0}] $an_bus [expr {$outer + $bus / 2.0}] [expr {$an_bus + $bus}]
+    set ap_end [expr {max($inner - $half + $lead, $feed / 2.0)}]
+    set an_end [expr {$outer - $half + $lead}]
+    paint_box metal5 -$ap_end $ap_bus $ap_end [expr {$ap_bus + $bus}]
+    paint_box metal5 -$an_end $an_bus $an_end [expr {$an_bus + $bus}]
 
     # POLYPHASE COLUMNS
-    # Both ends of each R leave on Metal2 and climb only outside the R's own height, because
-    # the capacitance between the two ends of an I resistor turns the I output by about
-    # 1.7 deg per fF at 60 GHz. The link climbs to TopMetal1 and runs to the middle of the C.
+    # Each R leaves by its output end on the outer side of the column and by its return end
+    # on the inner side, each through a full via stack, so that the two ends face each other
+    # only across the R's own contact strips. The capacitance between the two ends of an
+    # I resistor turns the I output by about 2 deg per fF at 60 GHz.
     foreach {port x input} $columns {
-        # drops from the bus and to the rail
-        set bus_y [expr {$input eq "AP" ? $ap_bus : $an_bus}]
-        set x1 [expr {$x - $bus / 2.0}]
-        set x2 [expr {$x + $bus / 2.0}]
-        paint_box metal5 $x1 [expr {$bus_y + $bus}] $x2 [expr {$column_y1 + $gap / 2.0}]
-        paint_box metal5 $x1 [expr {$column_y2 - $gap / 2.0}] $x2 [expr {$rail + $bias}]
+        set toward [expr {$x < 0 ? 1 : -1}]
+        set inside [expr {$x + $toward * $half}]
+        set outside [expr {$x - $toward * $half}]
+        lassign [lsort -real [list $inside [expr {$inside - $toward * $lead}]]] near_x1 near_x2
+        lassign [lsort -real [list $outside [expr {$outside + $toward * $output}]]] far_x1 far_x2
 
         set r_name R$port
         set c_name C$port
@@ -195,31 +216,35 @@ proc build {} {
         place $c_name [expr {$x - $c_w / 2.0}] $c_y
         place $r_name [expr {$x - $r_w / 2.0}] [expr {$r_y + $reach}]
 
-        set pad_x1 [expr {$x - ($column - $column_gap) / 2.0}]
-        set pad_x2 [expr {$x + ($column - $column_gap) / 2.0}]
-        set low [lindex [terminal $r_name R2] 1]
-        set high [lindex [terminal $r_name R1] 1]
-        set middle [expr {$c_y + $c_h / 2.0}]
+        # drops from the bus and to the rail
+        set bus_y [expr {$input eq "AP" ? $ap_bus : $an_bus}]
+        paint_box metal5 $near_x1 [expr {$bus_y + $bus}] $near_x2 [expr {$column_y1 + $gap / 2.0}]
+        paint_box metal5 $near_x1 [expr {$column_y2 - $gap / 2.0}] $near_x2 [expr {$rail + $bias}]
+
         if {$r_y == $column_y1} {
             # I column, R under C
-            paint_box metal2 $pad_x1 $column_y1 $pad_x2 $low
-            stack 2 5 $pad_x1 [expr {$column_y1 - $bus}] $pad_x2 $column_y1
-            paint_box metal2 $pad_x1 $high $pad_x2 $link_y1
-            stack 2 6 $pad_x1 $link_y1 $pad_x2 [expr {$link_y1 + $topmetal}]
-            paint_box metal6 $pad_x1 $link_y1 $pad_x2 $middle
+            set low [tap $r_name R2 $r_width $near_x1 $near_x2 -1]
+            set high [tap $r_name R1 $r_width $far_x1 $far_x2 1]
+            stack 2 5 $near_x1 [expr {$column_y1 - $bus}] $near_x2 $low
+            stack 2 6 $far_x1 $high $far_x2 [expr {$link_y1 + $topmetal}]
+            set output_y $link_y1
         } else {
             # Q column, C under R
-            paint_box metal6 $pad_x1 $middle $pad_x2 $link_y2
-            stack 2 6 $pad_x1 [expr {$link_y2 - $topmetal}] $pad_x2 $link_y2
-            paint_box metal2 $pad_x1 $link_y2 $pad_x2 $low
-            paint_box metal2 $pad_x1 $high $pad_x2 $column_y2
-            stack 2 5 $pad_x1 $column_y2 $pad_x2 [expr {$column_y2 + $bus}]
+            set low [tap $r_name R2 $r_width $far_x1 $far_x2 -1]
+            set high [tap $r_name R1 $r_width $near_x1 $near_x2 1]
+            stack 2 6 $far_x1 [expr {$link_y2 - $topmetal}] $far_x2 $low
+            stack 2 5 $near_x1 $high $near_x2 [expr {$column_y2 + $bus}]
+            set output_y [expr {$c_y + $c_h / 2.0}]
         }
 
         # output from the link to the top edge
-        paint_box metal6 [expr {$x - $output / 2.0}] $link_y1 [expr {$x + $output / 2.0}] $top
-        label_box $port metal6 [expr {$x - $output / 2.0}] [expr {$top - $output}] [expr {$x + $output / 2.0}] $top
+        paint_box metal6 $far_x1 $output_y $far_x2 $top
+        label_box $port metal6 $far_x1 [expr {$top - $output}] $far_x2 $top
     }
+
+    # SHIELD
+    paint_box metal6 [expr {-$topmetal / 2.0}] $column_y1 [expr {$topmetal / 2.0}] [expr {$rail + $bias}]
+    stack 5 6 [expr {-$topmetal / 2.0}] $rail [expr {$topmetal / 2.0}] [expr {$rail + $bias}]
 
     # BIAS
     paint_box metal5 [expr {-$side - $bias / 2.0}] $rail [expr {$side + $bias / 2.0}] [expr {$rail + $bias}]

@@ -28,6 +28,15 @@ dilvec choose the codes of the 32 states on its network model, simulates the
 32 states on the schematic over the band and prints the figures of each
 corner (doc/polyphase.rst).
 
+`make vga-faults` applies the faults of tests/cases/vga_faults.txt one at a
+time to the vga schematic, runs the vga bench on each at tt and prints which
+vga rows catch it (doc/vga.rst).
+
+signoff runs two benches on the extracted cells at every corner. The vga bench
+is benches/vga.sp. The polyphase bench is the command `bin/dilvec bench
+polyphase`, which simulates the polyphase loaded by the vga and prints its
+I/Q balance beside dilvec's prediction (doc/polyphase.rst).
+
 `make signoff` runs the sign-off after the main job. CI runs `bash .ci/run`,
 which installs what it uses, builds every view, runs the tests, the states
 study and the whole sign-off, and prints signoff/pending.
@@ -45,7 +54,7 @@ met or not built yet is a row of signoff/pending.
 | cell | state |
 | --- | --- |
 | vga | sized, drawn and signed off for DRC, LVS and extraction |
-| polyphase | sized, schematic and netlist, the 32 states shown on the schematic, not drawn yet |
+| polyphase | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, the 32 states shown on the schematic |
 | tail_dac, current_reference, base_bias, phase_shifter | not built yet (signoff/pending) |
 
 ## Files
