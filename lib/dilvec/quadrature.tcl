@@ -100,9 +100,9 @@ proc dilvec::quadrature::measured {columns count} {
 # the crossed pairs off, from the pair matrices at each frequency (a dict
 # from the code to one flat list of 32 numbers per frequency). The polyphase
 # is the one that the bench simulates, read from its netlist, or with no
-# netlist the sized one.
+# netlist the sized one with poly_route_ohm on each R.
 proc dilvec::quadrature::predicted {design sizing models corner frequencies matrices code {netlist ""}} {
-    set elements [dilvec::polyphase::elements $design $sizing $models $corner]
+    set elements [dilvec::polyphase::elements $design $sizing $models $corner [expr {$netlist eq ""}]]
     if {$netlist ne ""} {
         dict set elements drawn [dilvec::polyphase::drawn [dilvec::polyphase::netlist $netlist] $models [dict get $corner temp]]
     }
