@@ -52,7 +52,7 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 # Magic exits 0 on a failed script, so each layout script ends Magic with exit 1 itself.
 # A script that Tcl cannot even parse still leaves Magic exiting 0, so the rule also
 # checks that a new GDS was written.
-build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/npn13g2.py layout/gds_post.py
+build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/common.tcl layout/npn13g2.py layout/gds_post.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl </dev/null
 	test -f $@

@@ -1,8 +1,6 @@
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
-set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 set here [file dirname [file normalize [info script]]]
 set out build/layout
+source [file join $here common.tcl]
 
 # WIRES
 set bus 2.0          ;# AP and AN buses and their drops, Metal5
@@ -17,33 +15,6 @@ set gap 0.6          ;# clearance between neighbouring wires
 set ring 0.8         ;# substrate ring, Metal1 over psc
 set ring_space 1.0   ;# from the ring to the nearest wire or device
 set topmetal 1.64    ;# least TopMetal1 width and space
-
-# Magic's grid is 5 nm
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Metal levels low to high over one box, each via inset so that both metals enclose it.
-# TopMetal1 must enclose TopVia1 by 0.32 um more than Magic's via5 area holds.
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        paint_box metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        set inset [expr {$level == 5 ? 0.32 : 0.05}]
-        paint_box via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc label_box {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
 
 # Make a device and return its width and height. Magic refuses a copy of a cell on top of
 # another, so each device starts at its own place off to the side until it is placed.

@@ -1,8 +1,6 @@
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
-set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 set here [file dirname [file normalize [info script]]]
 set out build/layout
+source [file join $here common.tcl]
 
 # WIRES
 # Widths follow the DC limits in the kit's tech LEF (Metal2 to Metal5 2 mA/um, 0.4 mA a
@@ -18,36 +16,11 @@ set spine 1.0        ;# LOADN riser to CON, Metal4
 set output 2.0       ;# OUTP and OUTN, TopMetal1
 set gap 0.6          ;# clearance between neighbouring wires
 
-# Magic's grid is 5 nm
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# Metal levels low to high over one box, each via inset so that both metals enclose it
-proc stack {low high x1 y1 x2 y2} {
-    for {set level $low} {$level <= $high} {incr level} {
-        paint_box metal$level $x1 $y1 $x2 $y2
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        paint_box via$level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    }
-}
-
 # Move an instance by a distance, since 'move to' does not place a generated cell by its box
 proc shift {name dx dy} {
     select cell $name
     move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
     move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
-}
-
-proc label_box {name layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
 }
 
 # The devices are turned a quarter left (orientation 270), so the PCell's x runs up the

@@ -165,33 +165,8 @@ proc vga_faults::wired {text farads} {
 # this script would judge it differently.
 proc vga_faults::rows {path} {
     set name [dilvec::design::shown $path]
-    set tables {}
-    set table ""
-    set number 0
-    foreach line [split [dilvec::read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?$} $line -> table]} {
-            if {$table eq "spec"} {
-                lappend tables [dict create line $number keys {}]
-            }
-            continue
-        }
-        if {$table ne "spec"} continue
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key text]} {
-            dilvec::fail "$name line $number: cannot read '$line' in a \[\[spec\]\] table"
-        }
-        set entry [lindex $tables end]
-        if {[dict exists $entry keys $key]} {
-            dilvec::fail "$name line $number: key $key is given twice in one \[\[spec\]\] table"
-        }
-        dict set entry keys $key [list $number $text]
-        lset tables end $entry
-    }
-
     set rows {}
-    foreach entry $tables {
+    foreach entry [dict get [dilvec::kit::tables $path spec] tables] {
         set start [dict get $entry line]
         set keys [dict get $entry keys]
         if {![dict exists $keys cell]} continue

@@ -69,6 +69,13 @@ in a series resistor, and a shunt capacitance for self-resonance at [Number [dic
         ".ends shunt_inductor"]
 }
 
+# The values of the inductor model from the sizing
+proc dilvec::bench::InductorParams {sizing} {
+    return ".param lshunt=[Number [dict get $sizing vga.lshunt.ph]]p\
+        lshunt_rs=[Number [dict get $sizing vga.lshunt.rs_ohm]]\
+        lshunt_cp=[Number [dict get $sizing vga.lshunt.cp_ff]]f"
+}
+
 proc dilvec::bench::Number {value} {
     return [format %.6g $value]
 }
@@ -121,9 +128,7 @@ proc dilvec::bench::vga {design sizing emitter} {
 
     lappend lines "* SIZING"
     lappend lines ".param base_bias=[Number [dict get $sizing vga.base_bias_v]]"
-    lappend lines ".param lshunt=[Number [dict get $sizing vga.lshunt.ph]]p\
-        lshunt_rs=[Number [dict get $sizing vga.lshunt.rs_ohm]]\
-        lshunt_cp=[Number [dict get $sizing vga.lshunt.cp_ff]]f"
+    lappend lines [InductorParams $sizing]
     set tails {}
     foreach code [lsort -integer -unique [concat $gain_codes $transconductance_codes $pair_code]] {
         lappend tails [format "tail_c%02d=%s" $code [Number [Tail $sizing $code $full_code]]]

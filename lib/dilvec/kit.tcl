@@ -28,14 +28,16 @@ proc dilvec::kit::models {kit_root} {
     return [file join $kit_root libs.tech ngspice models]
 }
 
-# LIMITS FILE CORNERS
-# Only the [[corner]] tables and the kit line are read. Inside a corner
-# table every line must parse, so that a damaged corner is never skipped.
-proc dilvec::kit::limits {path} {
-    variable corner_keys
+# TOML TABLES
+# The [[wanted]] tables of a TOML file, each as the line of its header and a
+# dict from each key to {line text}. Inside such a table every line must read
+# as key = value, and no key may come twice, so that a damaged table is never
+# skipped. The key = value lines before the first table come back as top.
+# Other tables are passed over.
+proc dilvec::kit::tables {path wanted} {
     set name [dilvec::design::shown $path]
-    set kit ""
-    set corners [dict create]
+    set top [dict create]
+    set tables {}
     set table ""
     set number 0
     foreach line [split [dilvec::read_text $path] \n] {
@@ -44,37 +46,62 @@ proc dilvec::kit::limits {path} {
         if {$line eq "" || [string index $line 0] eq "#"} continue
 
         if {[regexp {^\[\[\s*([A-Za-z_]+)\s*\]\]$} $line -> table] || [regexp {^\[\s*([A-Za-z_.]+)\s*\]$} $line -> table]} {
-            if {$table eq "corner"} {
-                lappend order [dict create line $number]
+            if {$table eq $wanted} {
+                lappend tables [dict create line $number keys {}]
             }
             continue
         }
 
         if {$table eq ""} {
-            regexp {^kit\s*=\s*"([^"]*)"$} $line -> kit
+            if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key text]} {
+                dict set top $key [list $number $text]
+            }
             continue
         }
-        if {$table ne "corner"} continue
+        if {$table ne $wanted} continue
 
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} $line -> key text]} {
-            dilvec::fail "$name line $number: cannot read '$line' in a \[\[corner\]\] table"
+            dilvec::fail "$name line $number: cannot read '$line' in a \[\[$wanted\]\] table"
         }
-        if {$key ni $corner_keys} {
-            dilvec::fail "$name line $number: unknown key $key in a \[\[corner\]\] table"
+        set entry [lindex $tables end]
+        if {[dict exists $entry keys $key]} {
+            dilvec::fail "$name line $number: key $key is given twice in one \[\[$wanted\]\] table"
         }
-        set value [TomlValue $name $number $key $text]
-        set entry [lindex $order end]
-        if {[dict exists $entry $key]} {
-            dilvec::fail "$name line $number: key $key is given twice in one \[\[corner\]\] table"
+        dict set entry keys $key [list $number $text]
+        lset tables end $entry
+    }
+    return [dict create top $top tables $tables]
+}
+
+# LIMITS FILE CORNERS
+# Only the [[corner]] tables and the kit line are read.
+proc dilvec::kit::limits {path} {
+    variable corner_keys
+    set name [dilvec::design::shown $path]
+    set read [tables $path corner]
+    set corners [dict create]
+    set kit ""
+    if {[dict exists $read top kit]} {
+        lassign [dict get $read top kit] number text
+        regexp {^"([^"]*)"$} $text -> kit
+    }
+    set order {}
+    foreach table [dict get $read tables] {
+        set entry [dict create line [dict get $table line]]
+        dict for {key place} [dict get $table keys] {
+            lassign $place number text
+            if {$key ni $corner_keys} {
+                dilvec::fail "$name line $number: unknown key $key in a \[\[corner\]\] table"
+            }
+            dict set entry $key [TomlValue $name $number $key $text]
         }
-        dict set entry $key $value
-        lset order end $entry
+        lappend order $entry
     }
 
     if {$kit eq ""} {
         dilvec::fail "$name: no kit line"
     }
-    if {![info exists order]} {
+    if {[llength $order] == 0} {
         dilvec::fail "$name: no \[\[corner\]\] table"
     }
     foreach entry $order {

@@ -26,9 +26,7 @@ proc dilvec::quadrature::deck {design sizing corner header netlist} {
 
     lappend lines "* SIZING"
     lappend lines ".param base_bias=[{*}$number [dict get $sizing vga.base_bias_v]]"
-    lappend lines ".param lshunt=[{*}$number [dict get $sizing vga.lshunt.ph]]p\
-        lshunt_rs=[{*}$number [dict get $sizing vga.lshunt.rs_ohm]]\
-        lshunt_cp=[{*}$number [dict get $sizing vga.lshunt.cp_ff]]f"
+    lappend lines [dilvec::bench::InductorParams $sizing]
     lappend lines ".param tail_on=[{*}$number [dilvec::pair::tail $middle $count [dict get $sizing vga.tail.full_ma]]]\
         tail_off=[{*}$number [dilvec::pair::tail 0 $count [dict get $sizing vga.tail.full_ma]]]"
     lappend lines "* The tail node stands for the drain of the DAC's quadrant switch."

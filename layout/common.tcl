@@ -1,0 +1,31 @@
+# Shared by the layout scripts, which source it after setting here and out.
+set env(PDK) ihp-sg13g2
+if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
+set env(KLAYOUT_PATH) $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+# Magic's grid is 5 nm
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Metal levels low to high over one box, each via inset so that both metals enclose it.
+# TopMetal1 must enclose TopVia1 by 0.32 um more than Magic's via5 area holds.
+proc stack {low high x1 y1 x2 y2} {
+    for {set level $low} {$level <= $high} {incr level} {
+        paint_box metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        set inset [expr {$level == 5 ? 0.32 : 0.05}]
+        paint_box via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc label_box {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
