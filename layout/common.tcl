@@ -29,3 +29,20 @@ proc label_box {name layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
 }
+
+# Write the top cell, and add to the GDS what Magic leaves out
+proc write_gds {cell} {
+    global here out
+    select top cell
+    gds write $out/${cell}_magic.gds
+    exec klayout -zz -rd gds=$out/${cell}_magic.gds -rd out=$out/$cell.gds -r $here/gds_post.py >@ stdout 2>@ stderr
+}
+
+# Magic goes on after a failing script and exits with 0, so report and exit here.
+proc finish {cell} {
+    if {[catch build]} {
+        puts stderr "$cell.tcl: $::errorInfo"
+        exit 1
+    }
+    quit -noprompt
+}

@@ -236,15 +236,7 @@ proc build {} {
         paint_box metal5 [expr {min($x, $block_edge)}] [expr {$y1 - $bias}] [expr {max($x, $block_edge)}] $low
     }
 
-    # GDS
-    select top cell
-    gds write $out/polyphase_magic.gds
-    exec klayout -zz -rd gds=$out/polyphase_magic.gds -rd out=$out/polyphase.gds -r $here/gds_post.py >@ stdout 2>@ stderr
+    write_gds polyphase
 }
 
-# Magic goes on after a failing script and exits with 0, so report and exit here.
-if {[catch build]} {
-    puts stderr "polyphase.tcl: $::errorInfo"
-    exit 1
-}
-quit -noprompt
+finish polyphase

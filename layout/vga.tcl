@@ -239,15 +239,7 @@ proc build {} {
         set cap_y1 [expr {$cap_y2 + 3 * $gap}]
     }
 
-    # GDS
-    select top cell
-    gds write $out/vga_magic.gds
-    exec klayout -zz -rd gds=$out/vga_magic.gds -rd out=$out/vga.gds -r $here/gds_post.py >@ stdout 2>@ stderr
+    write_gds vga
 }
 
-# Magic goes on after a failing script and exits with 0, so report and exit here.
-if {[catch build]} {
-    puts stderr "vga.tcl: $::errorInfo"
-    exit 1
-}
-quit -noprompt
+finish vga
