@@ -500,11 +500,15 @@ negative DILVEC {'Rw1 in_r IN -4.0' is not positive}
 unended DILVEC {no complete subcircuit polyphase}
 inductor DILVEC {cannot read 'Lw4 bias_q BIAS 1p'}}
 
-    test polyphase-5.5 {a polyphase with a port missing fails} -body {
+    test polyphase-5.5 {a polyphase with a port missing, or with I and Q in another order, fails} -body {
         set stand_in [stand_in]
-        set read [dict create ports {rfp rfn bias ip in qp qn} parts {}]
-        catch {dilvec::polyphase::drawn $read [dict get $stand_in models] 27.0} message
-        set message
-    } -result {the polyphase has the ports rfp rfn bias ip in qp qn, 8 expected (RFP RFN BIAS IP IN QP QN VSS)}
+        set result {}
+        foreach ports {{rfp rfn bias ip in qp qn} {rfp rfn bias qp qn ip in vss}} {
+            catch {dilvec::polyphase::drawn [dict create ports $ports parts {}] [dict get $stand_in models] 27.0} message
+            lappend result $message
+        }
+        join $result \n
+    } -result {the polyphase has the ports rfp rfn bias ip in qp qn, where rfp rfn bias ip in qp qn vss are expected
+the polyphase has the ports rfp rfn bias qp qn ip in vss, where rfp rfn bias ip in qp qn vss are expected}
 }
 namespace delete ::polyphase_test

@@ -260,13 +260,13 @@ proc dilvec::polyphase::Value {name line text} {
 }
 
 # The parts of a read netlist with their values at a corner, for network.
-# The ports map onto the network's nodes in the cell's order, the bias node
-# and VSS are signal ground, and every other node keeps its name behind "n:".
+# The ports map onto the network's nodes, the bias node and VSS are signal
+# ground, and every other node keeps its name behind "n:".
 proc dilvec::polyphase::drawn {read models temp} {
-    set cell_ports {RFP RFN BIAS IP IN QP QN VSS}
+    set cell_ports {rfp rfn bias ip in qp qn vss}
     set ports [dict get $read ports]
-    if {[llength $ports] != [llength $cell_ports]} {
-        dilvec::fail "the polyphase has the ports $ports, [llength $cell_ports] expected ([join $cell_ports])"
+    if {$ports ne $cell_ports} {
+        dilvec::fail "the polyphase has the ports $ports, where $cell_ports are expected"
     }
     set map [dict create]
     foreach port $ports node {rfp rfn gnd ip in qp qn gnd} {
