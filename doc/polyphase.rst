@@ -44,7 +44,7 @@ and bias rppd, the rppd substrate capacitance from the kit's model and the
 collector network. The pairs in this solve are dilvec's hybrid-pi of the
 sized npn13G2. The solve is for the drawn cell, so each R carries
 poly_route_ohm in series (see Layout). The figures below come from the
-sizing report of ``bin/dilvec size`` on commit 4e6b74f.
+sizing report of ``bin/dilvec size`` on commit 07f3f9a.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ pair and for each of the 32 chosen code pairs in
 build/states/CORNER/balance.txt, from dilvec's network with the
 characterised pairs. These are the values at 57, 59.5 and 64 GHz from
 ``make states-schematic`` in ``bash .ci/run`` on a clean clone of commit
-4e6b74f.
+07f3f9a.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ labelled VSS surrounds the cell.
 The cell is extracted with wiring resistance (parasitics = "rc"), which
 Magic runs on this cell although it holds no MOS. signoff passes it in DRC,
 LVS and extraction. The figures below come from
-build/extracted/polyphase.spice (``signoff extract``) on commit 4e6b74f.
+build/extracted/polyphase.spice (``signoff extract``) on commit 07f3f9a.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ with poly_route_ohm, which shows what the one fitted number misses.
        together keep the code choice within its 1 deg budget.
 
 The figures below come from the sign-off in ``bash .ci/run`` on a clean clone
-of commit 4e6b74f.
+of commit 07f3f9a.
 
 .. list-table::
    :header-rows: 1
@@ -403,7 +403,7 @@ the specification, and the worst peak error is the largest error of any state
 at any frequency.
 
 These figures come from ``make states-schematic`` in ``bash .ci/run`` on a
-clean clone of commit 4e6b74f.
+clean clone of commit 07f3f9a.
 
 .. list-table::
    :header-rows: 1
