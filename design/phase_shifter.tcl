@@ -13,8 +13,32 @@ target f_step_ghz        0.5
 target states            32
 
 # TAIL CURRENT
+# Full scale at the sizing corner. A PTAT reference moves it with absolute
+# temperature and with the rppd of the corner.
 target dac_bits          6
 target dac_full_scale_ma 4.0
+target emitter_v         0.55   ;# emitter node of the pairs, held by the base bias
+
+# TAIL DAC
+# The unit has the overdrive and the sigma of its current given here. The
+# switches are sized at the switch corner, with its logic level on their
+# gates and its full scale, for the drops given here.
+target dac_unit_overdrive_v 0.22
+target dac_unit_sigma_pct   1.3
+target dac_switch_corner    slow_hot
+# The quadrant switch is sized for less than its 0.1 V budget, because with
+# 1.08 V on its gate and its source near 0.45 V it runs close to the edge of
+# saturation at slow_hot, where a small error of the fitted threshold moves
+# its drop a lot.
+target dac_quad_drop_v      0.08
+target dac_bit_drop_v       0.05
+target dac_route_ohm        2.0    ;# from COM to the output port in the drawn cell, within the quadrant budget
+target dac_switch_l_um      0.13
+target dac_switch_finger_um 5.0    ;# bit switches
+target dac_quad_finger_um   7.5    ;# quadrant switches, so that their row is no wider than the unit array
+target dac_inverter_n_um    1.0
+target dac_inverter_p_um    2.0
+target dac_inverter_l_um    0.13
 
 # VGA
 target base_bias_v       1.45
@@ -26,8 +50,9 @@ target load_ohm          50     ;# per side, after the series cap_cmim
 target output_q          2.5    ;# loaded Q of the collector tank
 
 # Capacitance of each tail node in the pair characterisation and the states
-# study, standing for the drain of the quadrant switch until the DAC is drawn
-target emitter_node_ff   40
+# study: the output of the drawn tail_dac at mid-scale and 60 GHz at tt, as
+# the dac bench gives it on the extraction (dac.output_ff)
+target emitter_node_ff   383
 
 # Wiring capacitance of LOADP and LOADN in differential mode, with their
 # coupling counted twice, as a line fitted to the extractions of the drawn vga

@@ -30,8 +30,10 @@ First review
      - The fault halves the MSB device of the shared tail_dac cell in
        schematic and layout. It is judged twice, once on dac_linearity and
        once on phase_states at the top.
-     - Pending as unbuilt:fault:dac_bit_halved and
-       unbuilt:fault:dac_bit_halved_states.
+     - The [[fault]] dac_bit_halved, which signoff's faults check runs on
+       every landing and which the dac_linearity row catches with about
+       25 LSB of DNL at every corner (doc/tail_dac.rst). The top-level entry
+       is pending as unbuilt:fault:dac_bit_halved_states.
    * - R2
      - A quadrant switch sized for 0.1 V at tt drops about 0.19 V at slow_hot
        (ss, 85 C, 1.08 V gate, 4.3 mA). With a bit switch in series the unit
@@ -41,8 +43,12 @@ First review
      - The emitter node sits near 0.55 V. The switches are sized at slow_hot
        with a 1.08 V gate (quadrant switch 0.1 V, bit switch 0.05 V at most),
        and dilvec's DAC model includes the switch drop.
-     - Pending as unbuilt:cell:tail_dac (dac bench and its dac_linearity row
-       at all three corners) and phase_shifter:spec:* (prediction_error).
+     - The dac bench on the extracted tail_dac at all three corners, with
+       the rows dac_quad_drop (at most 0.1 V), dac_bit_drop (at most
+       0.05 V), dac_linearity and dac_model_gap, where dilvec's DAC model
+       with the switch drops follows ngspice within 0.04 LSB. The quadrant
+       switch drops 80 mV at slow_hot (doc/tail_dac.rst). The
+       prediction_error row is pending as phase_shifter:spec:*.
    * - R3
      - The sign inverters had no logic supply. On VCC an sg13_lv inverter sees
        1.89 V at fast_cold, above the kit's 1.5 V, and at slow_hot its PMOS
@@ -50,8 +56,11 @@ First review
      - medium
      - A VDDL pin at 1.2 V feeds the LV inverters inside tail_dac, so no LV
        device sees VCC across two terminals.
-     - Pending as unbuilt:bench:stress (largest LV terminal voltage and
-       largest HBT VCE over all 32 states at every corner).
+     - The dac bench's row dac_lv_voltage holds every LV terminal pair of
+       tail_dac at or below 1.5 V over all codes and signs at every corner
+       (1.32 V at fast_cold, the VDDL level). The whole core is pending as
+       unbuilt:bench:stress (largest LV terminal voltage and largest HBT VCE
+       over all 32 states at every corner).
    * - R4
      - At full scale gm re is about 0.55 with the kit's re of 7.1 ohm, so the
        low-frequency transconductance is only 0.65 of Ic/(2 VT). A hand check

@@ -221,8 +221,9 @@ signoff runs at each corner on the extracted polyphase and the extracted vga
 with the header and the cells that signoff gives. An ideal balun drives RFP
 and RFN from 50 ohm per side and BIAS is held at the base bias. The
 polyphase is loaded as in the core, by the vga with both straight pairs at
-code 32 and both crossed pairs on 1 nA, ideal tail currents with the 40 fF
-of the emitter node, the stated shunt inductor model on LOADP and LOADN, and
+code 32 and both crossed pairs on 1 nA, ideal tail currents with the
+capacitance of the emitter node (emitter_node_ff, the output of the drawn
+tail_dac in doc/tail_dac.rst), the stated shunt inductor model on LOADP and LOADN, and
 50 ohm per side at the output. The same deck holds copies of one pair at
 codes 0 and 32, from which dilvec takes the pair matrices at the corner.
 
@@ -351,8 +352,8 @@ The pair characterisation
 
 ``bin/dilvec characterise --corner NAME`` writes and runs one ngspice deck
 per corner. It holds one vga pair at the sized Nx (two npn13G2 with a common
-emitter node, an ideal tail current and emitter_node_ff of 40 fF on the
-emitter node, which stands for the quadrant switch until the DAC is drawn)
+emitter node, an ideal tail current and emitter_node_ff on the emitter node,
+the output capacitance of the drawn tail_dac)
 for each code 0 to 63 and each driven port. One AC run gives the pair's
 four-port admittance matrix (both bases and both collectors) at the 15
 frequencies of the band. Code 0 is an off pair on 1 nA. The matrices go to

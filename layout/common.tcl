@@ -25,6 +25,38 @@ proc stack {low high x1 y1 x2 y2} {
     }
 }
 
+# DEVICES
+# Make a device off to the side and return its width and height. Magic refuses a copy of
+# a cell on top of another, so each device starts at its own place, on a row at park_y,
+# until it is placed.
+set parked 0
+set park_y 0
+
+proc generate {name kind args} {
+    global parked park_y
+    box [um [incr parked 100]] [um $park_y] [um $parked] [um $park_y]
+    magic::gencell sg13g2::$kind $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Move a device so that its lower left corner lands on a point, since 'move to' does not
+# place a generated cell by its box
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x1 y1
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
+    move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
+}
+
+proc terminal {name pin} {
+    findlabel $name/$pin
+    return [lrange [box values] 0 1]
+}
+
 proc label_box {name layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer

@@ -16,33 +16,6 @@ set ring 0.8         ;# substrate ring, Metal1 over psc
 set ring_space 1.0   ;# from the ring to the nearest wire or device
 set topmetal 1.64    ;# least TopMetal1 width and space
 
-# Make a device and return its width and height. Magic refuses a copy of a cell on top of
-# another, so each device starts at its own place off to the side until it is placed.
-proc generate {name kind args} {
-    global parked
-    box [um [incr parked 100]] 0 [um $parked] 0
-    magic::gencell sg13g2::$kind $name {*}$args
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
-# Move a device so that its lower left corner lands on a point, since 'move to' does not
-# place a generated cell by its box
-proc place {name x y} {
-    select cell $name
-    lassign [box values] x1 y1
-    set dx [expr {$x - $x1}]
-    set dy [expr {$y - $y1}]
-    move [expr {$dx < 0 ? "w" : "e"}] [um [expr {abs($dx)}]]
-    move [expr {$dy < 0 ? "s" : "n"}] [um [expr {abs($dy)}]]
-}
-
-proc terminal {name pin} {
-    findlabel $name/$pin
-    return [lrange [box values] 0 1]
-}
-
 # Widen the Metal1 over one end of an R drawn without its own Metal2 strip to the 0.29 um
 # that the generator draws, join it to Metal2 over a part of its width only and return
 # the edge of that via away from the R
@@ -54,7 +27,6 @@ proc tap {name pin width x1 x2 direction} {
     return [expr {$y + $direction * 0.14}]
 }
 
-set parked 0
 
 proc build {} {
     global here out sizing bus feed step output lead bias column_gap block_gap gap ring ring_space topmetal

@@ -39,6 +39,56 @@ proc dilvec::bench::run {root args} {
     dilvec::write_text [file join $out vga.sp] [vga $design $sizing $emitter]
 }
 
+# BENCHES THAT SIGNOFF RUNS
+proc dilvec::bench::command {root args} {
+    set cell [lindex $args 0]
+    switch -- $cell {
+        polyphase {dilvec::quadrature::run $root {*}$args}
+        dac {dilvec::dac::run $root {*}$args}
+        default {dilvec::fail "usage: dilvec bench polyphase|dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"}
+    }
+}
+
+# Options of such a bench, each from the command line or else from the
+# variable that signoff sets, with the folder and both files made absolute.
+# The arguments begin with the bench's name.
+proc dilvec::bench::Options {bench arguments} {
+    set usage "usage: dilvec bench $bench ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"
+    set arguments [lassign $arguments name]
+    if {$name ne $bench} {
+        dilvec::fail $usage
+    }
+    set names {--corner SIGNOFF_CORNER --out SIGNOFF_DIR --header SIGNOFF_HEADER --netlist SIGNOFF_NETLIST}
+    set options [dict create]
+    foreach {option variable} $names {
+        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+            dict set options $option $::env($variable)
+        }
+    }
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments option]
+        if {![dict exists $names $option] || [llength $arguments] == 0} {
+            dilvec::fail $usage
+        }
+        set arguments [lassign $arguments value]
+        dict set options $option $value
+    }
+    foreach {option variable} $names {
+        if {![dict exists $options $option]} {
+            dilvec::fail "no $option and no $variable: $usage"
+        }
+    }
+    dict set options --out [file normalize [dict get $options --out]]
+    foreach option {--header --netlist} {
+        set path [file normalize [dict get $options $option]]
+        if {![file readable $path]} {
+            dilvec::fail "[dilvec::design::shown $path]: file not found"
+        }
+        dict set options $option $path
+    }
+    return $options
+}
+
 # KIT MODEL CARD
 # The emitter resistance of npn13G2 from the kit's model card: its expression
 # in Nx and vbic_re, its temperature exponent xre and tnom. vbic_re stays

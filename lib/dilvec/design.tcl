@@ -29,6 +29,19 @@ namespace eval dilvec::design {
         poly_bias_width_um {number 0.1 100}
         poly_route_ohm    {number 0 100}
         emitter_node_ff   {number 0 1000}
+        emitter_v         {number 0.2 1.5}
+        dac_unit_overdrive_v {number 0.05 0.6}
+        dac_unit_sigma_pct {number 0.1 10}
+        dac_switch_corner {word}
+        dac_quad_drop_v   {number 0.01 0.5}
+        dac_bit_drop_v    {number 0.01 0.5}
+        dac_route_ohm     {number 0 20}
+        dac_switch_l_um   {number 0.13 10}
+        dac_switch_finger_um {number 0.15 10}
+        dac_quad_finger_um {number 0.15 10}
+        dac_inverter_n_um {number 0.15 10}
+        dac_inverter_p_um {number 0.15 10}
+        dac_inverter_l_um {number 0.13 10}
     }
 }
 

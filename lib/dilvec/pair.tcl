@@ -96,7 +96,7 @@ proc dilvec::pair::copies {design sizing codes} {
 
     set lines {}
     lappend lines "* PAIR WITH ITS TAIL"
-    lappend lines "* The emitter capacitor stands for the drain of the DAC's quadrant switch."
+    lappend lines "* The emitter capacitor is the output capacitance of the drawn tail_dac."
     lappend lines ".subckt pair b1 b2 c1 c2 tail=1n"
     lappend lines "X1 c1 b1 e 0 npn13G2 Nx=$nx"
     lappend lines "X2 c2 b2 e 0 npn13G2 Nx=$nx"

@@ -29,7 +29,7 @@ proc dilvec::quadrature::deck {design sizing corner header netlist} {
     lappend lines [dilvec::bench::InductorParams $sizing]
     lappend lines ".param tail_on=[{*}$number [dilvec::pair::tail $middle $count [dict get $sizing vga.tail.full_ma]]]\
         tail_off=[{*}$number [dilvec::pair::tail 0 $count [dict get $sizing vga.tail.full_ma]]]"
-    lappend lines "* The tail node stands for the drain of the DAC's quadrant switch."
+    lappend lines "* The tail node carries the output capacitance of the drawn tail_dac."
     lappend lines ".param emitter_node=[{*}$number [expr {[dict get $design emitter_node_ff] * 1e-15}]]"
     lappend lines ""
 
@@ -143,38 +143,8 @@ proc dilvec::quadrature::Indices {band} {
 proc dilvec::quadrature::run {root args} {
     variable points_ghz
     variable deck_name
-    set usage "usage: dilvec bench polyphase ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"
-    set args [lassign $args cell]
-    if {$cell ne "polyphase"} {
-        dilvec::fail $usage
-    }
-    set options [dict create]
-    foreach {option variable} {--corner SIGNOFF_CORNER --out SIGNOFF_DIR --header SIGNOFF_HEADER --netlist SIGNOFF_NETLIST} {
-        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
-            dict set options $option $::env($variable)
-        }
-    }
-    while {[llength $args] > 0} {
-        set args [lassign $args option]
-        if {$option ni {--corner --out --header --netlist} || [llength $args] == 0} {
-            dilvec::fail $usage
-        }
-        set args [lassign $args value]
-        dict set options $option $value
-    }
-    foreach {option variable} {--corner SIGNOFF_CORNER --out SIGNOFF_DIR --header SIGNOFF_HEADER --netlist SIGNOFF_NETLIST} {
-        if {![dict exists $options $option]} {
-            dilvec::fail "no $option and no $variable: $usage"
-        }
-    }
-    set out [file normalize [dict get $options --out]]
-    foreach option {--header --netlist} {
-        set path [file normalize [dict get $options $option]]
-        if {![file readable $path]} {
-            dilvec::fail "[dilvec::design::shown $path]: file not found"
-        }
-        dict set options $option $path
-    }
+    set options [dilvec::bench::Options polyphase $args]
+    set out [dict get $options --out]
 
     set design [dilvec::design::load [dilvec::design::default_path $root]]
     dilvec::kit::check [dict get $design kit]

@@ -179,13 +179,16 @@ proc dilvec::size::run {root args} {
     set sizing [sizing $design $sized $figures $corner_name]
     set poly [dilvec::polyphase::size $design $models $rules $corner $sized $sizing]
     set sizing [dict merge $sizing [dict get $poly keys]]
+    set dac [dilvec::dac::size $design $kit_root $limits $corner [file join $build dac]]
+    set sizing [dict merge $sizing [dict get $dac keys]]
     dilvec::write_text [file join $build sizing.tcl] [sizing_text $sizing]
     dilvec::write_text [file join $build sizing_report.txt] \
-        [report $design $rules $corner_name $corner $stages $gains $sized $figures][join [dilvec::polyphase::report $design $poly] \n]\n
+        [report $design $rules $corner_name $corner $stages $gains $sized $figures][join [dilvec::polyphase::report $design $poly] \n]\n\n[join [dilvec::dac::report $design $dac] \n]\n
     puts "dilvec size: Nx [dict get $sizing vga.nx], rppd [dict get $sizing vga.rload.ohm] ohm,\
 cap_cmim [dict get $sizing vga.cout.ff] fF, L [dict get $sizing vga.lshunt.ph] pH,\
 path gain [format %.2f [dict get $sized path gain_db]] dB at [dict get $design f_center_ghz] GHz,\
-polyphase R [dict get $sizing poly.r.ohm] ohm C [dict get $sizing poly.c.ff] fF"
+polyphase R [dict get $sizing poly.r.ohm] ohm C [dict get $sizing poly.c.ff] fF,\
+DAC unit [dict get $sizing dac.unit.w_um] x [dict get $sizing dac.unit.l_um] um"
 }
 
 # BUILD/SIZING.TCL

@@ -135,7 +135,7 @@ proc dilvec::states::deck {design sizing corner codes netlists title} {
     lappend lines "* SIZING"
     lappend lines ".param vdd=[{*}$number [dict get $corner vdd]] base_bias=[{*}$number [dict get $sizing vga.base_bias_v]]"
     lappend lines [dilvec::bench::InductorParams $sizing]
-    lappend lines "* Collector wiring of the drawn vga, and the tail node standing for the quadrant switch"
+    lappend lines "* Collector wiring of the drawn vga, and the output capacitance of the drawn tail_dac on each tail node"
     lappend lines ".param wiring=[{*}$number [dilvec::size::wiring $design [dict get $sizing vga.nx]]]\
         emitter_node=[{*}$number [expr {[dict get $design emitter_node_ff] * 1e-15}]]"
     lappend lines ""

@@ -1,0 +1,5 @@
+* tail_dac with a MOS line that lacks its body net
+.subckt tail_dac IREF D0 S TAILS VDDL VSS
+X0 n0 IREF VSS VSS sg13_lv_nmos w=9.16u l=0.76u
+X1 COM D0 n0 sg13_lv_nmos w=10u l=0.13u
+.ends
