@@ -47,7 +47,7 @@ Sizing
 The square law needs kp, the threshold, its body effect, lambda and the
 velocity saturation of the switches, and the kit gives none of them directly
 for its PSP model. dilvec therefore fits them at each corner from one short
-ngspice run of eight probe devices. The unit probes sit at the unit's length
+ngspice run of nine probe devices. The unit probes sit at the unit's length
 in saturation (two gate voltages for kp and the threshold, two drain
 voltages for lambda). The switch probes sit at the switch length in triode
 at 50 mV with the source on ground and at 0.45 V (kp, threshold and body
@@ -68,8 +68,8 @@ effect), and one more at 100 mV gives the velocity saturation.
   in series, so that its drop stays under the 0.1 V budget. With 1.08 V on
   its gate and its source near 0.45 V it runs close to saturation, where a
   few millivolts of threshold error move the drop a lot, and the 20 mV of
-  margin covers that. The extracted route is about 0.8 ohm, so the route
-  allowance is kept as margin too. The bit switches are sized for 50 mV, and
+  margin covers that. The drawn route measures under 0.6 ohm (see Layout),
+  so the route allowance is kept as margin too. The bit switches are sized for 50 mV, and
   each bit's switch has the same width per unit, so every unit sees the same
   drop.
 - The full scale at the other corners is that of a PTAT reference, which
@@ -78,7 +78,8 @@ effect), and one more at 100 mV gives the velocity saturation.
   The benches feed the cell from an ideal current source at this value until
   the current reference is drawn.
 
-The figures come from the sizing report of ``bin/dilvec size``.
+The figures come from the sizing report of ``bin/dilvec size`` on commit
+64be371.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +118,7 @@ saturation. The bench prints the largest difference between the code law of
 ngspice and that of the model, each scaled to its own full scale, because
 the trim fits the full scale.
 
-The sizing report lists the model at each corner.
+The sizing report on commit 64be371 lists the model at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +246,7 @@ dilvec reads the two code tables and prints these figures.
      - capacitance and conductance into TAILS at mid-scale and 60 GHz
 
 The figures below come from ``signoff run signoff/phase_shifter.toml`` on
-the extraction, from the working tree that became commit COMMIT.
+the extraction, in ``bash .ci/run`` on a clean clone of commit 64be371.
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +317,9 @@ the extraction, from the working tree that became commit COMMIT.
      - 0.035 LSB
      - at most 0.5 LSB
    * - output at mid-scale, 60 GHz
-     - 383 fF, 94.6 mS
+     - 383 fF, 94.5 mS
      - 351 fF, 32.0 mS
-     - 493 fF, 161.5 mS
+     - 493 fF, 160.9 mS
      -
 
 The INL is a bow that peaks near code 31. The quadrant switch drops more as
@@ -344,9 +345,10 @@ sigma of unit_error_pct over the samples is 1.42 % (row dac_unit_sigma, at
 most 2 %). That figure compares one unit with the mean of the 32 units of
 bit 5, so its sigma is 1.016 times that of a unit, and 30 samples leave it
 uncertain by about 13 %. It agrees with the 1.32 % of the sizing and the
-1.29 % of the 400-unit run. An earlier unit sized for 1.5 % gave 1.64 % on
-the schematic and 1.92 % on the extraction in this row, too close to the
-budget, which is why the unit is now sized for 1.3 %.
+1.29 % of the 400-unit run. An earlier unit sized for 1.5 % (9.16 x 0.76 um)
+gave 1.64 % on the schematic (``signoff sim`` with 30 samples) and 1.92 % on
+the extraction (``signoff run``) in this row, too close to the budget, which
+is why the unit is now sized for 1.3 %.
 
 Output admittance
 -----------------
@@ -356,10 +358,12 @@ tt, most of it the drain of the quadrant switch and its coupling to COM, and
 with 95 mS through the switch into the large capacitance of COM. The design
 target emitter_node_ff, which the pair characterisation and the states study
 put on each tail node, is set to the 383 fF of tt. It stood at 40 fF before
-the cell was drawn. ``make states-schematic`` gave the same figures at both
-values to the printed digits, and the polyphase bench moved by 0.0004 dB,
-because the pairs are driven differentially and their tail nodes carry no
-signal at 60 GHz. The conductance is not modelled there for the same reason.
+the cell was drawn. ``make states-schematic`` in the CI run of 64be371
+gave the same figures as in that of 07f3f9a at 40 fF, to the printed digits.
+The polyphase bench at tt moved by 0.0004 dB and 0.001 deg with 330 fF in
+place of 40 fF, in a separate run of ``bin/dilvec bench polyphase`` on the
+extraction of 07f3f9a. Neither moves because the pairs are driven
+differentially and their tail nodes carry no signal at 60 GHz. The conductance is not modelled there for the same reason.
 
 Fault
 -----
