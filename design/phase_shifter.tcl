@@ -21,8 +21,9 @@ target emitter_v         0.55   ;# emitter node of the pairs, held by the base b
 
 # TAIL DAC
 # The unit has the overdrive and the sigma of its current given here. The
-# switches are sized at the switch corner, with its logic level on their
-# gates and its full scale, for the drops given here.
+# sigma lies below the 2 % budget by the scatter of an estimate from 30
+# mismatch samples. The switches are sized at the switch corner, with its
+# logic level on their gates and its full scale, for the drops given here.
 target dac_unit_overdrive_v 0.22
 target dac_unit_sigma_pct   1.3
 target dac_switch_corner    slow_hot
@@ -32,7 +33,7 @@ target dac_switch_corner    slow_hot
 # its drop a lot.
 target dac_quad_drop_v      0.08
 target dac_bit_drop_v       0.05
-target dac_route_ohm        2.0    ;# from COM to the output port in the drawn cell, within the quadrant budget
+target dac_route_ohm        2.0    ;# allowance for the route from COM to the output port, under 0.6 ohm as drawn
 target dac_switch_l_um      0.13
 target dac_switch_finger_um 5.0    ;# bit switches
 target dac_quad_finger_um   7.5    ;# quadrant switches, so that their row is no wider than the unit array
