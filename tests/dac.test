@@ -583,6 +583,14 @@ namespace eval ::dac_test {
             [dilvec::dac::stress $early $first $outside] [dilvec::dac::stress $early $last $outside]
     } -result {{1.4 XB c01x} {1.4 XB c01x} {1.6 XA c00s} {1.6 XA c00s}}
 
+    test dac-11.3 {of two equal spreads the first device and segment are kept} -body {
+        set outside [dilvec::dac::Outside {IREF D0 S TAILS TAILX VDDL VSS} 1]
+        set segments [dict create c00s {iref 0.45 d0 1.2 vddl 1.2 xdac.n0 0.0 xdac.com 0.5} \
+            c00x {iref 0.45 d0 1.2 vddl 1.2 xdac.n0 0.0 xdac.com 0.5}]
+        set cell [dict create devices {XB {COM D0 N0 VSS} XA {N0 D0 VSS VSS}}]
+        dilvec::dac::stress $segments $cell $outside
+    } -result {1.2 XB c00s}
+
     test dac-11.2 {a missing node voltage fails} -body {
         set outside [dilvec::dac::Outside {IREF D0 S TAILS TAILX VDDL VSS} 1]
         set segments [dict create c00s {iref 0.45 vddl 1.2 xdac.n0 0.5} c00x {iref 0.45 vddl 1.2}]
