@@ -49,10 +49,11 @@ proc dilvec::bench::command {root args} {
     }
 }
 
-# Options of such a bench, each from the command line or else from the
-# variable that signoff sets, with the folder and both files made absolute.
-# The arguments begin with the bench's name.
-proc dilvec::bench::Options {bench arguments} {
+# Inputs of such a bench: its options, each from the command line or else
+# from the variable that signoff sets, with the folder and both files made
+# absolute, and the design targets, the sizing and the corner. The arguments
+# begin with the bench's name.
+proc dilvec::bench::Inputs {root bench arguments} {
     set usage "usage: dilvec bench $bench ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"
     set arguments [lassign $arguments name]
     if {$name ne $bench} {
@@ -86,7 +87,13 @@ proc dilvec::bench::Options {bench arguments} {
         }
         dict set options $option $path
     }
-    return $options
+
+    set design [dilvec::design::load [dilvec::design::default_path $root]]
+    dilvec::kit::check [dict get $design kit]
+    set limits [dilvec::kit::limits [dilvec::size::limits_path $root]]
+    return [dict create out [dict get $options --out] header [dict get $options --header] \
+        netlist [dict get $options --netlist] design $design sizing [dilvec::size::load $root] \
+        corner [dilvec::kit::corner $limits [dict get $options --corner]]]
 }
 
 # KIT MODEL CARD

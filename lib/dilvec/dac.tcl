@@ -762,16 +762,8 @@ proc dilvec::dac::summary {tables iref} {
 }
 
 proc dilvec::dac::run {root args} {
-    set options [dilvec::bench::Options dac $args]
-    set out [dict get $options --out]
-    set header [dict get $options --header]
-    set netlist [dict get $options --netlist]
-
-    set design [dilvec::design::load [dilvec::design::default_path $root]]
-    dilvec::kit::check [dict get $design kit]
-    set sizing [dilvec::size::load $root]
-    set limits [dilvec::kit::limits [dilvec::size::limits_path $root]]
-    set corner [dilvec::kit::corner $limits [dict get $options --corner]]
+    set inputs [dilvec::bench::Inputs $root dac $args]
+    dict with inputs {}
     set bits [dict get $sizing dac.bits]
     set codes [expr {1 << $bits}]
     set cell [devices $netlist tail_dac]

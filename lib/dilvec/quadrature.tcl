@@ -139,18 +139,12 @@ proc dilvec::quadrature::Indices {band} {
 
 # COMMAND
 # Run by signoff at each corner with SIGNOFF_CORNER, SIGNOFF_DIR,
-# SIGNOFF_HEADER and SIGNOFF_NETLIST, or by hand with the options.
+# SIGNOFF_HEADER and SIGNOFF_NETLIST, or from the command line with the options.
 proc dilvec::quadrature::run {root args} {
     variable points_ghz
     variable deck_name
-    set options [dilvec::bench::Options polyphase $args]
-    set out [dict get $options --out]
-
-    set design [dilvec::design::load [dilvec::design::default_path $root]]
-    dilvec::kit::check [dict get $design kit]
-    set sizing [dilvec::size::load $root]
-    set limits [dilvec::kit::limits [dilvec::size::limits_path $root]]
-    set corner [dilvec::kit::corner $limits [dict get $options --corner]]
+    set inputs [dilvec::bench::Inputs $root polyphase $args]
+    dict with inputs {}
     set models [dilvec::size::models [dilvec::kit::root] $corner]
     set band [dilvec::pair::band $design]
     set indices [Indices $band]
@@ -160,7 +154,7 @@ proc dilvec::quadrature::run {root args} {
         file delete [file join $out $stale]
     }
     dilvec::write_text [file join $out $deck_name.sp] \
-        [deck $design $sizing $corner [dict get $options --header] [dict get $options --netlist]]
+        [deck $design $sizing $corner $header $netlist]
     dilvec::ngspice $out $deck_name "the polyphase bench at corner [dict get $corner name]"
     set raw [file join $out $deck_name.raw]
     if {![file exists $raw]} {
@@ -180,7 +174,7 @@ proc dilvec::quadrature::run {root args} {
         dict set matrices $code [lmap index $indices {lindex $points $index}]
     }
     set frequencies [lmap index $indices {lindex $band $index}]
-    set predicted [predicted $design $sizing $models $corner $frequencies $matrices $middle [dict get $options --netlist]]
+    set predicted [predicted $design $sizing $models $corner $frequencies $matrices $middle $netlist]
     set sized [predicted $design $sizing $models $corner $frequencies $matrices $middle]
 
     set lines {}
