@@ -62,12 +62,27 @@ proc label_box {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# KLAYOUT
+# The kit's PyCell library writes and deletes fixed file names in the temp folder at every
+# KLayout start, so two runs that share a temp folder collide. Each run gets a fresh empty
+# folder of its own, removed after it.
+proc run_klayout {args} {
+    set base /tmp
+    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
+        set base $::env(TMPDIR)
+    }
+    set folder [exec mktemp -d [file join $base klayout.XXXXXXXX]]
+    catch {exec env TMPDIR=$folder klayout {*}$args >@ stdout 2>@ stderr} message options
+    file delete -force $folder
+    return -options $options $message
+}
+
 # Write the top cell, and add to the GDS what Magic leaves out
 proc write_gds {cell} {
     global here out
     select top cell
     gds write $out/${cell}_magic.gds
-    exec klayout -zz -rd gds=$out/${cell}_magic.gds -rd out=$out/$cell.gds -r $here/gds_post.py >@ stdout 2>@ stderr
+    run_klayout -zz -rd gds=$out/${cell}_magic.gds -rd out=$out/$cell.gds -r $here/gds_post.py
 }
 
 # Magic goes on after a failing script and exits with 0, so report and exit here.

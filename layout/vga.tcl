@@ -42,7 +42,7 @@ proc build {} {
     file delete $out/vga_magic.gds $out/vga.gds
 
     # NPN13G2 FROM THE KIT'S PCELL
-    exec klayout -zz -rd nx=$sizing(vga.nx) -rd out=$out/npn13g2.gds -r $here/npn13g2.py >@ stdout 2>@ stderr
+    run_klayout -zz -rd nx=$sizing(vga.nx) -rd out=$out/npn13g2.gds -r $here/npn13g2.py
     source $out/npn13g2.tcl
     gds readonly true
     gds read $out/npn13g2.gds

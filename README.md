@@ -49,9 +49,14 @@ study and the whole sign-off, and prints signoff/pending.
 
 The project needs xschem, Magic, KLayout with its Python module, ngspice,
 netgen, Tcl 8.6 with tcllib, and `signoff`, the installed sign-off command.
-signoff/phase_shifter.toml configures it. Only a last line of SIGNOFF PASS
-from `signoff run signoff/phase_shifter.toml` means signed off. Every item not
-met or not built yet is a row of signoff/pending.
+signoff/phase_shifter.toml configures signoff. Only a last line of SIGNOFF
+PASS from `signoff run signoff/phase_shifter.toml` means signed off. Every item
+not met or not built yet is a row of signoff/pending.
+
+Each KLayout run of the layout scripts is given a fresh empty temp folder
+(TMPDIR) of its own, because the kit's PyCell library writes and deletes fixed
+file names in the temp folder at every start, and two runs that share a folder
+collide (tests/layout.test).
 
 ## Cells
 
