@@ -65,13 +65,9 @@ proc label_box {name layer x1 y1 x2 y2} {
 # KLAYOUT
 # The kit's PyCell library writes and deletes fixed file names in the temp folder at every
 # KLayout start, so two runs that share a temp folder collide. Each run gets a fresh empty
-# folder of its own, removed after it.
+# folder of its own, made by mktemp in the caller's temp folder and removed after the run.
 proc run_klayout {args} {
-    set base /tmp
-    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} {
-        set base $::env(TMPDIR)
-    }
-    set folder [exec mktemp -d [file join $base klayout.XXXXXXXX]]
+    set folder [exec mktemp -d --tmpdir klayout.XXXXXXXX]
     catch {exec env TMPDIR=$folder klayout {*}$args >@ stdout 2>@ stderr} message options
     file delete -force $folder
     return -options $options $message
