@@ -4,9 +4,9 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DILVEC := bin/dilvec
-SCHEMATIC_CELLS := vga polyphase tail_dac
+SCHEMATIC_CELLS := vga polyphase tail_dac current_reference base_bias
 BENCH_CELLS := vga
-LAYOUT_CELLS := vga polyphase tail_dac
+LAYOUT_CELLS := vga polyphase tail_dac current_reference base_bias
 SOURCES := design/phase_shifter.tcl signoff/phase_shifter.limits.toml $(wildcard lib/dilvec/*.tcl)
 
 .PHONY: all size schematics netlists benches layout views states-schematic vga-faults test signoff clean

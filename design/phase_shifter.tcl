@@ -79,3 +79,33 @@ target poly_bias_width_um 1.0
 # the rppd heads as Magic extracts them, the vias and the routes. It is fitted
 # to the extraction of the drawn polyphase, so that C balances the drawn cell.
 target poly_route_ohm     10.0
+
+# CURRENT REFERENCE
+# A PTAT cell: Q1 against ref_ratio devices in parallel with the rppd in
+# their emitter, and a mirror of sg13_hv_pmos that sources one DAC unit to
+# each DAC and to the core's two branches. The start-up is a weak pull-up,
+# a sense device on the base node and a kick device into the mirror.
+target ref_ratio          8
+target ref_r_width_um     2.0
+target ref_mirror_w_um    48
+target ref_mirror_l_um    2.0
+target ref_mirror_fingers 4
+target ref_pull_w_um      0.5
+target ref_pull_l_um      10
+target ref_sense_w_um     2.0
+target ref_sense_l_um     1.0
+target ref_kick_w_um      1.0
+target ref_kick_l_um      1.0
+
+# BASE BIAS
+# A VBE multiplier under an rppd, fed with bias_feed_units DAC units by its
+# own sg13_hv_pmos mirror. The mirror is wide, because at slow_hot it has
+# only about 0.3 V between VCC and the bias node.
+target bias_feed_units       4
+target bias_mirror_w_um      80
+target bias_mirror_l_um      1.0
+target bias_mirror_fingers   8
+target bias_rb_width_um      2.0
+target bias_divider_width_um 0.5
+target bias_divider_ua       50
+target bias_decouple_ff      900

@@ -72,11 +72,13 @@ effect), and one more at 100 mV gives the velocity saturation.
   so the route allowance is kept as margin too. The bit switches are sized for 50 mV, and
   each bit's switch has the same width per unit, so every unit sees the same
   drop.
-- The full scale at the other corners is that of a PTAT reference, which
-  grows with absolute temperature and falls with the rppd of its corner. At
-  slow_hot this gives 4.30 mA, the figure of the design review's finding R2.
-  The benches feed the cell from an ideal current source at this value until
-  the current reference is drawn.
+- The full scale at the other corners follows the current of the current
+  reference cell at that corner, as dilvec's PTAT model of that cell gives
+  it (see Current reference and base bias, Sizing), scaled to 4 mA at tt. At
+  slow_hot this gives 4.38 mA, 2 % above the 4.30 mA of the design review's
+  finding R2, and the quadrant switches have 82 fingers for it. The dac
+  bench feeds the cell from an ideal current source at this value, and the
+  reference bench holds the drawn reference within 5 % of it.
 
 The figures come from the sizing report of ``bin/dilvec size`` on commit
 64be371.
@@ -94,14 +96,14 @@ The figures come from the sizing report of ``bin/dilvec size`` on commit
      - 2 fingers of 5 um per unit of the bit (bit 5 has 64)
      - 50 mV at slow_hot, 10.8 uA/um
    * - quadrant switches, L 0.13 um
-     - 81 fingers of 7.5 um each
-     - 80 mV at slow_hot with the route allowance, 7.14 uA/um
+     - 82 fingers of 7.5 um each
+     - 80 mV at slow_hot with the route allowance, 7.13 uA/um
    * - sign inverter
      - nmos 1.0/0.13 um, pmos 2.0/0.13 um
      - static, drives only the gate of MQS
    * - full scale at tt, slow_hot, fast_cold
-     - 4.000, 4.300, 3.477 mA
-     - PTAT reference with the kit's rppd at the corner
+     - 4.000, 4.378, 3.399 mA
+     - dilvec's model of the current reference at the corner
 
 Model
 -----
@@ -132,25 +134,25 @@ The sizing report on commit 64be371 lists the model at each corner.
      - INL
    * - tt
      - 4.103 mA
-     - 20.0 mV
-     - 16.9 mV
+     - 19.7 mV
+     - 17.0 mV
      - 0.513 V
      - 0.005 LSB
-     - 0.073 LSB
+     - 0.072 LSB
    * - slow_hot
-     - 4.270 mA
-     - 78.3 mV
-     - 32.8 mV
-     - 0.439 V
+     - 4.344 mA
+     - 78.6 mV
+     - 33.3 mV
+     - 0.438 V
      - -0.009 LSB
      - 0.154 LSB
    * - fast_cold
-     - 3.627 mA
-     - 8.3 mV
-     - 7.8 mV
+     - 3.548 mA
+     - 8.1 mV
+     - 7.6 mV
      - 0.534 V
      - -0.002 LSB
-     - 0.033 LSB
+     - 0.032 LSB
 
 The full scale lies 2.6 % above 63 times the reference at tt, because the
 diode sits at its gate voltage of 0.42 V while the units see about 0.51 V,
@@ -381,9 +383,10 @@ phase_states at the top level waits for the top cell
 Open points
 -----------
 
-- The reference is an ideal PTAT current until the current reference cell
-  is drawn. Its mirror into the cell is one unit, so each DAC draws one unit
-  of reference current.
+- The dac bench feeds the cell from an ideal source at dilvec's PTAT
+  current. The drawn reference gives 1.1 % less at tt on its extraction.
+  Its mirror into the cell is one unit, so each DAC draws one unit of
+  reference current.
 - The full scale lies up to 7 % above 63 references at fast_cold, because
   the diode and the units sit at different drain voltages. The trim takes up
   the full scale, and the row holds it within 10 %.

@@ -89,3 +89,39 @@ proc finish {cell} {
     }
     quit -noprompt
 }
+
+# NPN13G2 FROM THE KIT'S PCELL
+# Each cell writes its device to a file of its own name, because make runs the layout
+# scripts side by side. The terminal boxes come back in the global array npn.
+proc npn_device {cell nx} {
+    global here out npn
+    run_klayout -zz -rd nx=$nx -rd out=$out/${cell}_npn.gds -r $here/npn13g2.py
+    source $out/${cell}_npn.tcl
+    gds readonly true
+    gds read $out/${cell}_npn.gds
+}
+
+# MULTI-FINGER MOS
+# Source and drain strips of a device of nf fingers, left to right, as x positions
+proc strips {name nf} {
+    set first [lindex [terminal $name D0] 0]
+    set pitch [expr {[lindex [terminal $name S1] 0] - $first}]
+    set xs {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend xs [expr {$first + $k * $pitch}]
+    }
+    return $xs
+}
+
+# Lower and upper via parts of a finger, from the centre of its diffusion, with the share
+# of the finger's height in the caller's global portion. The generator draws the vias of
+# a finger over its width less 0.36 um, and 0.1 um in from each end when they cover only
+# a part of it.
+proc parts {centre finger} {
+    global portion
+    set height [expr {$finger - 0.36}]
+    set part [expr {$height * $portion / 100.0}]
+    set low [expr {$centre - $height / 2.0 + 0.1}]
+    set high [expr {$centre + $height / 2.0 - 0.1}]
+    return [list [expr {$low - 0.045}] [expr {$low + $part + 0.045}] [expr {$high - $part - 0.045}] [expr {$high + 0.045}]]
+}

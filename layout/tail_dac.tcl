@@ -53,17 +53,6 @@ proc via {level x1 y1 x2 y2} {
     paint_box via$level $x1 $y1 $x2 $y2
 }
 
-# Source and drain strips of a switch of nf fingers, left to right, as x positions
-proc strips {name nf} {
-    set first [lindex [terminal $name D0] 0]
-    set pitch [expr {[lindex [terminal $name S1] 0] - $first}]
-    set xs {}
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend xs [expr {$first + $k * $pitch}]
-    }
-    return $xs
-}
-
 # Centres of the unit at column c and row r, the dummies included
 proc column_x {c} {
     global grid
@@ -77,18 +66,6 @@ proc row_y {r} {
     dict with grid {
         return [expr {$y1 + $dy / 2.0 + $r * $pitch_y}]
     }
-}
-
-# Lower and upper via parts of a switch finger, from the centre of its diffusion. The
-# generator draws the vias of a finger over its width less 0.36 um, and 0.1 um in from
-# each end when they cover only a part of it.
-proc parts {centre finger} {
-    global portion
-    set height [expr {$finger - 0.36}]
-    set part [expr {$height * $portion / 100.0}]
-    set low [expr {$centre - $height / 2.0 + 0.1}]
-    set high [expr {$centre + $height / 2.0 - 0.1}]
-    return [list [expr {$low - 0.045}] [expr {$low + $part + 0.045}] [expr {$high - $part - 0.045}] [expr {$high + 0.045}]]
 }
 
 # TopMetal1 stacks along a Metal4 strip of the VSS mesh, between the drain drops that

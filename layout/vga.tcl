@@ -41,11 +41,7 @@ proc build {} {
     file mkdir $out
     file delete $out/vga_magic.gds $out/vga.gds
 
-    # NPN13G2 FROM THE KIT'S PCELL
-    run_klayout -zz -rd nx=$sizing(vga.nx) -rd out=$out/npn13g2.gds -r $here/npn13g2.py
-    source $out/npn13g2.tcl
-    gds readonly true
-    gds read $out/npn13g2.gds
+    npn_device vga $sizing(vga.nx)
 
     load vga
     box 0 0 0 0

@@ -694,31 +694,40 @@ namespace eval ::dac_test {
     } -match glob -result {400 1 *}
 
     # REFERENCE
+    # The full scale at each corner follows the PTAT current of the sized
+    # current reference, scaled so that the nominal corner gives the design's.
 
     test dac-14.1 {at the nominal corner the full scale is the design's exactly} -body {
         set design [dilvec::design::load [dilvec::design::default_path $::root]]
-        set limits [dilvec::kit::limits [dilvec::size::limits_path $::root]]
-        set tt [dilvec::kit::corner $limits tt]
-        expr {[dilvec::dac::full_scale $design [dilvec::kit::root] $tt $tt] == [dict get $design dac_full_scale_ma] * 1e-3}
+        expr {[dict get [dilvec::size::load [project]] dac.full_scale.tt_ma] == [dict get $design dac_full_scale_ma]}
     } -result 1
 
-    # The rppd of the reference follows the temperature too, so the hand
-    # value at twice the absolute temperature is twice the current scaled by
-    # the resistance ratio of the kit's rppd at the two temperatures.
-    test dac-14.2 {at twice the absolute temperature the full scale is twice, over the rppd's own rise} -body {
-        variable relative
-        set design [dilvec::design::load [dilvec::design::default_path $::root]]
+    # The hand value is VT ln(N)/R, so the ratio of two corners is the ratio of
+    # their absolute temperatures over the ratio of their rppd. The model adds
+    # the emitter resistance and lies about 1.5 % above it at slow_hot, so 3 %
+    # holds it while a swapped sense (0.92) or a factor of 2 misses by far.
+    test dac-14.2 {the full scale at the other corners moves as the reference current and near its hand value} -body {
+        set sizing [dilvec::size::load [project]]
+        set result {}
+        foreach corner {slow_hot fast_cold} {
+            set scale [expr {[dict get $sizing dac.full_scale.${corner}_ma] / [dict get $sizing dac.full_scale.tt_ma]}]
+            set current [expr {[dict get $sizing ref.current.${corner}_ua] / [dict get $sizing ref.current.tt_ua]}]
+            lappend result [near $scale $current 1e-4]
+        }
         set limits [dilvec::kit::limits [dilvec::size::limits_path $::root]]
         set tt [dilvec::kit::corner $limits tt]
-        set hot [dict replace $tt name hot temp [expr {2.0 * ([dict get $tt temp] + 273.15) - 273.15}]]
-        set model [dilvec::output::rppd_model [dilvec::kit::root] [dict get $tt res]]
-        set rise [expr {[dict get [dilvec::output::rppd $model 2.0 20.0 [dict get $hot temp]] ohm]
-            / [dict get [dilvec::output::rppd $model 2.0 20.0 [dict get $tt temp]] ohm]}]
-        set full [dilvec::dac::full_scale $design [dilvec::kit::root] $hot $tt]
-        set twice [expr {2.0 * [dict get $design dac_full_scale_ma] * 1e-3}]
-        list [near $full [expr {$twice / $rise}] [expr {$relative * $twice}]] \
-            [near $full $twice [expr {$relative * $twice}]]
-    } -result {1 0}
+        set hot [dilvec::kit::corner $limits slow_hot]
+        set resistance {}
+        foreach corner [list $tt $hot] {
+            set model [dilvec::output::rppd_model [dilvec::kit::root] [dict get $corner res]]
+            lappend resistance [dict get [dilvec::output::rppd $model [dict get $sizing ref.r.w_um] \
+                [dict get $sizing ref.r.l_um] [dict get $corner temp]] ohm]
+        }
+        set hand [expr {([dict get $hot temp] + 273.15) / ([dict get $tt temp] + 273.15) \
+            * [lindex $resistance 0] / [lindex $resistance 1]}]
+        set scale [expr {[dict get $sizing dac.full_scale.slow_hot_ma] / [dict get $sizing dac.full_scale.tt_ma]}]
+        lappend result [near $scale $hand [expr {0.03 * $hand}]] [near $scale [expr {1.0 / $hand}] [expr {0.03 * $hand}]]
+    } -result {1 1 1 0}
 
     # RUN AT TT ON THE SCHEMATIC
 
@@ -761,6 +770,6 @@ namespace eval ::dac_test {
     test dac-16.3 {a bench that dilvec does not have, or none, fails with the usage} -body {
         list [failure {dilvec::bench::command [project] vga --corner tt}] [failure {dilvec::bench::command [project]}] \
             [failure {dilvec::dac::run [project] polyphase --corner tt}]
-    } -result {{DILVEC {usage: dilvec bench polyphase|dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench polyphase|dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}}}
+    } -result {{DILVEC {usage: dilvec bench polyphase|dac|reference ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench polyphase|dac|reference ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}}}
 }
 namespace delete ::dac_test

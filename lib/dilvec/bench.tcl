@@ -45,7 +45,8 @@ proc dilvec::bench::command {root args} {
     switch -- $cell {
         polyphase {dilvec::quadrature::run $root {*}$args}
         dac {dilvec::dac::run $root {*}$args}
-        default {dilvec::fail "usage: dilvec bench polyphase|dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"}
+        reference {dilvec::reference::run $root {*}$args}
+        default {dilvec::fail "usage: dilvec bench polyphase|dac|reference ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"}
     }
 }
 

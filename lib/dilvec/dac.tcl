@@ -195,20 +195,6 @@ proc dilvec::dac::characterise {folder corner unit_l_um switch_l_um {header ""}}
     return [fit [fit_currents [dilvec::read_text [file join $folder $fit_file]]] $unit_l_um $switch_l_um]
 }
 
-# REFERENCE
-# Full scale at a corner as a PTAT reference gives it: the VBE difference
-# grows with absolute temperature and its rppd follows the corner.
-proc dilvec::dac::full_scale {design kit_root corner nominal} {
-    set width 2.0
-    set length 20.0
-    set here [dilvec::output::rppd [dilvec::output::rppd_model $kit_root [dict get $corner res]] \
-        $width $length [dict get $corner temp]]
-    set there [dilvec::output::rppd [dilvec::output::rppd_model $kit_root [dict get $nominal res]] \
-        $width $length [dict get $nominal temp]]
-    set warmth [expr {([dict get $corner temp] + 273.15) / ([dict get $nominal temp] + 273.15)}]
-    return [expr {[dict get $design dac_full_scale_ma] * 1e-3 * $warmth * [dict get $there ohm] / [dict get $here ohm]}]
-}
-
 # The units and the mirror's diode fill a square array with one ring of
 # dummies around it
 proc dilvec::dac::Dummies {bits} {
@@ -377,7 +363,7 @@ proc dilvec::dac::shape_gap {measured modelled} {
 # The unit from the square law at the sizing corner and its area from the
 # kit's mismatch, the switches at the switch corner for their budgeted drops.
 # The unit's length moves kp, so the fit is run again at each new length.
-proc dilvec::dac::size {design kit_root limits nominal folder} {
+proc dilvec::dac::size {design kit_root limits nominal folder scales} {
     dict with design {}
     set codes [expr {(1 << $dac_bits) - 1}]
     set pelgrom [pelgrom $kit_root]
@@ -412,7 +398,7 @@ proc dilvec::dac::size {design kit_root limits nominal folder} {
 
     set hot [dilvec::kit::corner $limits $dac_switch_corner]
     set hot_fits [characterise [file join $folder [dict get $hot name]] $hot $length $dac_switch_l_um]
-    set hot_full [full_scale $design $kit_root $hot $nominal]
+    set hot_full [dict get $scales [dict get $hot name]]
     set logic [dict get $hot params vdd_logic]
     set switch [dict get $hot_fits switch]
     set switch_l [expr {$dac_switch_l_um * 1e-6}]
@@ -444,7 +430,7 @@ proc dilvec::dac::size {design kit_root limits nominal folder} {
         dac.inv.l_um [format %.2f $dac_inverter_l_um]]
     dict for {name corner} [dict get $limits corners] {
         set corner [dict merge $corner [dict create name $name]]
-        dict set keys dac.full_scale.${name}_ma [format %.4f [expr {[full_scale $design $kit_root $corner $nominal] * 1e3}]]
+        dict set keys dac.full_scale.${name}_ma [format %.4f [expr {[dict get $scales $name] * 1e3}]]
     }
 
     # The sized cell through the model at every corner

@@ -42,6 +42,25 @@ namespace eval dilvec::design {
         dac_inverter_n_um {number 0.15 10}
         dac_inverter_p_um {number 0.15 10}
         dac_inverter_l_um {number 0.13 10}
+        ref_ratio         {integer 2 64}
+        ref_r_width_um    {number 0.4 20}
+        ref_mirror_w_um   {number 1 500}
+        ref_mirror_l_um   {number 0.45 20}
+        ref_mirror_fingers {integer 1 64}
+        ref_pull_w_um     {number 0.3 10}
+        ref_pull_l_um     {number 0.45 100}
+        ref_sense_w_um    {number 0.3 100}
+        ref_sense_l_um    {number 0.45 20}
+        ref_kick_w_um     {number 0.3 100}
+        ref_kick_l_um     {number 0.45 20}
+        bias_feed_units   {integer 1 16}
+        bias_mirror_w_um  {number 1 500}
+        bias_mirror_l_um  {number 0.45 20}
+        bias_mirror_fingers {integer 1 64}
+        bias_rb_width_um  {number 0.4 20}
+        bias_divider_width_um {number 0.4 20}
+        bias_divider_ua   {number 1 1000}
+        bias_decouple_ff  {number 10 10000}
     }
 }
 

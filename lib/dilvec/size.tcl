@@ -179,11 +179,13 @@ proc dilvec::size::run {root args} {
     set sizing [sizing $design $sized $figures $corner_name]
     set poly [dilvec::polyphase::size $design $models $rules $corner $sized $sizing]
     set sizing [dict merge $sizing [dict get $poly keys]]
-    set dac [dilvec::dac::size $design $kit_root $limits $corner [file join $build dac]]
+    set reference [dilvec::reference::size $design $kit_root $rules $limits $corner [dict get $sized nx]]
+    set sizing [dict merge $sizing [dict get $reference keys]]
+    set dac [dilvec::dac::size $design $kit_root $limits $corner [file join $build dac] [dict get $reference full]]
     set sizing [dict merge $sizing [dict get $dac keys]]
     dilvec::write_text [file join $build sizing.tcl] [sizing_text $sizing]
     dilvec::write_text [file join $build sizing_report.txt] \
-        [report $design $rules $corner_name $corner $stages $gains $sized $figures][join [dilvec::polyphase::report $design $poly] \n]\n\n[join [dilvec::dac::report $design $dac] \n]\n
+        [report $design $rules $corner_name $corner $stages $gains $sized $figures][join [dilvec::polyphase::report $design $poly] \n]\n\n[join [dilvec::dac::report $design $dac] \n]\n\n[join [dilvec::reference::report $design $reference] \n]\n
     puts "dilvec size: Nx [dict get $sizing vga.nx], rppd [dict get $sizing vga.rload.ohm] ohm,\
 cap_cmim [dict get $sizing vga.cout.ff] fF, L [dict get $sizing vga.lshunt.ph] pH,\
 path gain [format %.2f [dict get $sized path gain_db]] dB at [dict get $design f_center_ghz] GHz,\

@@ -32,14 +32,18 @@ corner (doc/polyphase.rst).
 time to the vga schematic, runs the vga bench on each at tt and prints which
 vga rows catch it (doc/vga.rst).
 
-signoff runs three benches on the extracted cells at every corner. The vga
+signoff runs four benches on the extracted cells at every corner. The vga
 bench is benches/vga.sp. The polyphase bench is the command `bin/dilvec bench
 polyphase`, which simulates the polyphase loaded by the vga and prints its
 I/Q balance beside dilvec's prediction (doc/polyphase.rst). The dac bench is
 the command `bin/dilvec bench dac`, which steps one tail_dac through every
 code in both sign states and prints its full scale, DNL, INL, switch drops,
 largest LV terminal voltage and the gap to dilvec's DAC model
-(doc/tail_dac.rst). It also runs in 30 mismatch samples at tt.
+(doc/tail_dac.rst). It also runs in 30 mismatch samples at tt. The reference
+bench is the command `bin/dilvec bench reference`, which runs the current
+reference and the base bias together, with DAC diodes and one vga device as
+their load, over the supply range and from two supply ramps
+(doc/current_reference.rst).
 
 `make signoff` runs the sign-off after the main job. CI runs `bash .ci/run`,
 which installs what it uses, builds every view, runs the tests, the states
@@ -65,7 +69,8 @@ collide (tests/layout.test).
 | vga | sized, drawn and signed off for DRC, LVS and extraction |
 | polyphase | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, the 32 states shown on the schematic |
 | tail_dac | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, its bench on the extraction |
-| current_reference, base_bias, phase_shifter | not built yet (signoff/pending) |
+| current_reference, base_bias | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, their bench on the extraction |
+| phase_shifter | not built yet (signoff/pending) |
 
 ## Files
 
@@ -78,6 +83,6 @@ collide (tests/layout.test).
 | benches | ngspice benches written by dilvec |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tcltest files, with inputs in cases, fixtures and faults |
-| doc | design review, cell notes with their figures (vga.rst, polyphase.rst, tail_dac.rst) |
+| doc | design review, cell notes with their figures (vga.rst, polyphase.rst, tail_dac.rst, current_reference.rst) |
 
 build/ holds everything made from these and is never committed.
