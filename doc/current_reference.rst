@@ -25,7 +25,10 @@ near 0.55 V at every corner. A cap_cmim of 0.9 pF decouples BIAS, about
 Every MOS of both cells is a thick-oxide device. An output of one
 sg13_lv_pmos would see 1.51 V between VCC and a DAC diode at fast_cold
 (finding T3 of the design review), and the start-up devices swing between
-VSS and VCC. Neither cell holds an sg13_lv device.
+VSS and VCC. Neither cell holds an sg13_lv device. At the operating point
+of the bench at fast_cold on the schematic netlists, MI and MQ see 1.51 V
+from source to drain, and the largest VCE of an npn13G2 in either cell is
+that of QM, 1.32 V, below the model's vce_max of 1.6 V.
 
 Ports
 -----
@@ -182,10 +185,10 @@ scripts can run in parallel. Each cell has a substrate ring on VSS.
   sits beside them with BIAS on a short TopMetal1 feed to its top plate.
   BIAS leaves at the bottom edge, away from VCC at the top.
 
-Both pass drc, lvs and pex of ``signoff run signoff/phase_shifter.toml
---only drc,lvs,pex`` on the working tree of this change, with wiring
-resistance extracted (parasitics = "rc"). Magic extracts no resistance in
-the wires to an npn13G2.
+Both pass drc, lvs and pex in ``bash .ci/run`` on a clean clone of commit
+1c3ce00, with wiring resistance extracted (parasitics = "rc"). signoff gives
+areas of 2211 and 2852 um2. Magic extracts no resistance in the wires to an
+npn13G2.
 
 Bench
 -----
@@ -255,9 +258,8 @@ The power row holds at every corner, so also at tt, where the plan budgets
 (0.1 V for the quadrant switch, 0.05 V for a bit switch and 0.3 V for the
 unit) and a VCE of the vga below 1.45 V at fast_cold.
 
-The figures below come from ``signoff sim signoff/phase_shifter.toml
-reference --corner NAME`` on the extraction of the working tree of this
-change.
+The figures below come from ``signoff run signoff/phase_shifter.toml`` on
+the extraction, in ``bash .ci/run`` on a clean clone of commit 1c3ce00.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +278,8 @@ change.
      - 0.992
    * - hand_ratio
      - 1.042
-     - 1.036
-     - 1.046
+     - 1.051
+     - 1.028
    * - supply current
      - 562.8 uA
      - 607.6 uA
@@ -317,8 +319,8 @@ Power worst case
 The plan names 85 C, bcs rppd and 1.89 V as the crossing with the most DC
 power. It was run once outside CI, with the first deck of the bench at tt
 and a header of that crossing (cornerRES res_bcs, cornerCAP cap_bcs,
-cornerHBT hbt_bcs, temperature 85 C, vdd 1.89 V), on the extraction of the
-working tree of this change.
+cornerHBT hbt_bcs, temperature 85 C, vdd 1.89 V), on the extraction that
+the CI run of commit 1c3ce00 made.
 
 .. list-table::
    :header-rows: 1

@@ -81,7 +81,7 @@ effect), and one more at 100 mV gives the velocity saturation.
   reference bench holds the drawn reference within 5 % of it.
 
 The figures come from the sizing report of ``bin/dilvec size`` on commit
-64be371.
+1c3ce00.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ saturation. The bench prints the largest difference between the code law of
 ngspice and that of the model, each scaled to its own full scale, because
 the trim fits the full scale.
 
-The sizing report on commit 64be371 lists the model at each corner.
+The sizing report on commit 1c3ce00 lists the model at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ dilvec reads the two code tables and prints these figures.
      - capacitance and conductance into TAILS at mid-scale and 60 GHz
 
 The figures below come from ``signoff run signoff/phase_shifter.toml`` on
-the extraction, in ``bash .ci/run`` on a clean clone of commit 64be371.
+the extraction, in ``bash .ci/run`` on a clean clone of commit 1c3ce00.
 
 .. list-table::
    :header-rows: 1
@@ -260,18 +260,18 @@ the extraction, in ``bash .ci/run`` on a clean clone of commit 64be371.
      - row
    * - reference, one unit
      - 63.49 uA
-     - 68.25 uA
-     - 55.19 uA
+     - 69.49 uA
+     - 53.95 uA
      -
    * - full scale
      - 4.129 mA
-     - 4.262 mA
-     - 3.716 mA
+     - 4.336 mA
+     - 3.638 mA
      -
    * - full scale over 63 references
      - 1.032
-     - 0.991
-     - 1.069
+     - 0.990
+     - 1.070
      - 0.9 to 1.1
    * - DNL
      - 0.020 LSB
@@ -279,34 +279,34 @@ the extraction, in ``bash .ci/run`` on a clean clone of commit 64be371.
      - 0.020 LSB
      -
    * - INL
-     - 0.111 LSB
-     - 0.182 LSB
-     - 0.068 LSB
+     - 0.110 LSB
+     - 0.181 LSB
+     - 0.066 LSB
      -
    * - linearity (dac_linearity)
-     - 0.111 LSB
-     - 0.182 LSB
-     - 0.068 LSB
+     - 0.110 LSB
+     - 0.181 LSB
+     - 0.066 LSB
      - at most 0.5
    * - quadrant drop at code 63
-     - 26.0 mV
-     - 80.2 mV
-     - 11.2 mV
+     - 25.8 mV
+     - 80.5 mV
+     - 10.9 mV
      - at most 0.1 V
    * - bit drop at code 63
-     - 22.6 mV
-     - 43.1 mV
-     - 10.7 mV
+     - 22.7 mV
+     - 43.7 mV
+     - 10.5 mV
      - at most 0.05 V
    * - crossed against straight at code 63
      - 0.0000 %
      - 0.0000 %
-     - 0.0000 %
+     - 0.0003 %
      - at most 0.5 %
    * - unselected output
-     - 7.1e-7 %
+     - 7.2e-7 %
      - 6.4e-7 %
-     - 1.6e-6 %
+     - 1.7e-6 %
      - at most 0.1 %
    * - largest LV terminal voltage
      - 1.20 V
@@ -315,13 +315,13 @@ the extraction, in ``bash .ci/run`` on a clean clone of commit 64be371.
      - at most 1.5 V
    * - model against ngspice
      - 0.038 LSB
-     - 0.029 LSB
-     - 0.035 LSB
+     - 0.028 LSB
+     - 0.034 LSB
      - at most 0.5 LSB
    * - output at mid-scale, 60 GHz
-     - 383 fF, 94.5 mS
-     - 351 fF, 32.0 mS
-     - 493 fF, 160.9 mS
+     - 389 fF, 95.2 mS
+     - 357 fF, 32.4 mS
+     - 499 fF, 161.9 mS
      -
 
 The INL is a bow that peaks near code 31. The quadrant switch drops more as
@@ -355,12 +355,13 @@ is why the unit is now sized for 1.3 %.
 Output admittance
 -----------------
 
-The selected output loads the emitter node of its pair with about 383 fF at
+The selected output loads the emitter node of its pair with about 389 fF at
 tt, most of it the drain of the quadrant switch and its coupling to COM, and
 with 95 mS through the switch into the large capacitance of COM. The design
 target emitter_node_ff, which the pair characterisation and the states study
-put on each tail node, is set to the 383 fF of tt. It stood at 40 fF before
-the cell was drawn. ``make states-schematic`` in the CI run of 64be371
+put on each tail node, is set to the 383 fF that the cell gave at tt with 81
+fingers in each quadrant switch, 1.5 % below the present 82. It stood at
+40 fF before the cell was drawn. ``make states-schematic`` in the CI run of 64be371
 gave the same figures as in that of 07f3f9a at 40 fF, to the printed digits.
 The polyphase bench at tt moved by 0.0004 dB and 0.001 deg with 330 fF in
 place of 40 fF, in a separate run of ``bin/dilvec bench polyphase`` on the
