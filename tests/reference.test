@@ -183,7 +183,7 @@ namespace eval ::reference_test {
         set geometry [dict create ratio [dict get $sizing ref.ratio] r_w_um [dict get $sizing ref.r.w_um] \
             r_l_um [dict get $sizing ref.r.l_um]]
         set tt [corner tt]
-        set models [dilvec::reference::models [dilvec::kit::root] $tt]
+        set models [dilvec::size::models [dilvec::kit::root] $tt]
         set current [dict get [dilvec::reference::current $models $geometry $tt] current]
         set ohm [dict get [dilvec::output::rppd [dict get $models rppd] [dict get $geometry r_w_um] \
             [dict get $geometry r_l_um] 27.0] ohm]
@@ -213,9 +213,9 @@ namespace eval ::reference_test {
         foreach order {{bcs wcs} {wcs bcs}} {
             set currents [dict create]
             foreach name $order {
-                set corner [dict create name $name res $name hbt $name temp 27]
+                set corner [dict create name $name res $name cap $name hbt $name temp 27]
                 dict set currents $name [dict get [dilvec::reference::current \
-                    [dilvec::reference::models $kit $corner] $geometry $corner] current]
+                    [dilvec::size::models $kit $corner] $geometry $corner] current]
             }
             lappend result [expr {[dict get $currents bcs] > [dict get $currents wcs]}] \
                 [expr {[dict get $currents wcs] > [dict get $currents bcs]}]
@@ -395,7 +395,7 @@ namespace eval ::reference_test {
             r2_l_um [dict get $sizing bias.r2.l_um]]
         set tt [corner tt]
         set reference [expr {[dict get $sizing ref.current.tt_ua] * 1e-6}]
-        set point [dilvec::reference::bias_point [dilvec::reference::models [dilvec::kit::root] $tt] $geometry $tt \
+        set point [dilvec::reference::bias_point [dilvec::size::models [dilvec::kit::root] $tt] $geometry $tt \
             $reference [expr {[dict get $sizing dac.full_scale.tt_ma] * 1e-3}] [dict get $sizing vga.nx]]
         dict with point {}
         set feed_hand [expr {[dict get $sizing bias.feed_units] * $reference}]

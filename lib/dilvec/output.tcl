@@ -55,6 +55,14 @@ proc dilvec::output::rppd {model w_um l_um {temp_c 27.0} {postsim 0}} {
     return [dict create ohm [expr {$body + 2.0 * $contact}] end_f $end_f body $body contact $contact]
 }
 
+# Length for a resistance at width w and 27 C, off the grid. The resistance is
+# linear in the length, so two lengths give the line.
+proc dilvec::output::exact_length {model w_um ohm} {
+    set short [dict get [rppd $model $w_um 1.0] ohm]
+    set long [dict get [rppd $model $w_um 2.0] ohm]
+    return [expr {1.0 + ($ohm - $short) / ($long - $short)}]
+}
+
 # Length for a resistance at width w, on the grid and not below the kit's minimum
 proc dilvec::output::rppd_length {model w_um ohm rules} {
     if {$w_um < [dict get $rules rppd_min_w_um]} {
@@ -63,10 +71,7 @@ proc dilvec::output::rppd_length {model w_um ohm rules} {
     if {abs([dilvec::kit::snap $w_um [dict get $rules grid]] - $w_um) > 1e-9} {
         dilvec::fail "rppd width $w_um um is off the [dict get $rules grid] um grid"
     }
-    set short [dict get [rppd $model $w_um 1.0] ohm]
-    set long [dict get [rppd $model $w_um 2.0] ohm]
-    set length [expr {1.0 + ($ohm - $short) / ($long - $short)}]
-    set length [dilvec::kit::snap $length [dict get $rules grid]]
+    set length [dilvec::kit::snap [exact_length $model $w_um $ohm] [dict get $rules grid]]
     if {$length < [dict get $rules rppd_min_l_um]} {
         dilvec::fail [format "rppd of %.1f ohm at width %g um needs a length below the kit's minimum of %g um, narrow it (rppd_width_um)" \
             $ohm $w_um [dict get $rules rppd_min_l_um]]

@@ -5,22 +5,6 @@ namespace eval dilvec::reference {
     variable k_high 1.5
 }
 
-# KIT MODELS AT ONE CORNER
-proc dilvec::reference::models {kit_root corner} {
-    return [dict create \
-        card [dilvec::hbt::card $kit_root] \
-        multipliers [dilvec::hbt::multipliers $kit_root [dict get $corner hbt]] \
-        rppd [dilvec::output::rppd_model $kit_root [dict get $corner res]]]
-}
-
-# Length of an rppd for a resistance at 27 C, off the grid, so that the
-# solvers below see a smooth function
-proc dilvec::reference::Length {model w_um ohm} {
-    set short [dict get [dilvec::output::rppd $model $w_um 1.0] ohm]
-    set long [dict get [dilvec::output::rppd $model $w_um 2.0] ohm]
-    return [expr {1.0 + ($ohm - $short) / ($long - $short)}]
-}
-
 proc dilvec::reference::Resistor {models w_um l_um temp_c} {
     return [dict get [dilvec::output::rppd [dict get $models rppd] $w_um $l_um $temp_c] ohm]
 }
@@ -90,7 +74,8 @@ proc dilvec::reference::bias_point {models geometry corner i_ref full nx} {
     set rb [Resistor $models [dict get $geometry rb_w_um] [dict get $geometry rb_l_um] $temp]
 
     set vbe 0.8
-    for {set pass 0} {$pass < 50} {incr pass} {
+    set settled 0
+    for {set pass 0} {$pass < 50 && !$settled} {incr pass} {
         set collector [expr {$feed - $vbe / $r2}]
         if {$collector <= 0.0} {
             dilvec::fail [format "the divider of the base bias takes the whole feed of %.1f uA at corner %s" \
@@ -98,9 +83,13 @@ proc dilvec::reference::bias_point {models geometry corner i_ref full nx} {
         }
         set top [expr {$vbe * (1.0 + $r1 / $r2)}]
         set next [dict get [dilvec::hbt::operating_point $device $collector $temp $vbe $top] vbe]
-        if {abs($next - $vbe) < 1e-9} break
+        set settled [expr {abs($next - $vbe) < 1e-9}]
         set vbe $next
     }
+    if {!$settled} {
+        dilvec::fail "the VBE of the base bias's multiplier has not settled at corner [dict get $corner name]"
+    }
+    set collector [expr {$feed - $vbe / $r2}]
     set top [expr {$vbe * (1.0 + $r1 / $r2)}]
     set bias [expr {$top + $feed * $rb}]
 
@@ -126,7 +115,7 @@ proc dilvec::reference::size {design kit_root rules limits nominal nx} {
     set models [dict create]
     dict for {name corner} [dict get $limits corners] {
         dict set corners $name [dict merge $corner [dict create name $name]]
-        dict set models $name [models $kit_root [dict get $corners $name]]
+        dict set models $name [dilvec::size::models $kit_root [dict get $corners $name]]
     }
     set home [dict get $nominal name]
     set extremes [lsearch -all -inline -not -exact [dict keys $corners] $home]
@@ -163,7 +152,7 @@ proc dilvec::reference::size {design kit_root rules limits nominal nx} {
     }
     set first [dilvec::hbt::operating_point $device [expr {$feed - $divider}] $temp 0.8 1.2]
     set r2_ohm [expr {[dict get $first vbe] / $divider}]
-    dict set geometry r2_l_um [Length [dict get $own rppd] $bias_divider_width_um $r2_ohm]
+    dict set geometry r2_l_um [dilvec::output::exact_length [dict get $own rppd] $bias_divider_width_um $r2_ohm]
 
     set spread [list apply {{design models geometry corners reference full nx home extremes k} {
         set geometry [dilvec::reference::Balance $design $models $geometry $corners $reference $full $nx $home $k]
@@ -275,7 +264,7 @@ proc dilvec::reference::Balance {design models geometry corners reference full n
     set corner [dict get $corners $home]
     set temp [dict get $corner temp]
     set r2 [Resistor $model [dict get $geometry divider_w_um] [dict get $geometry r2_l_um] $temp]
-    dict set geometry r1_l_um [Length [dict get $model rppd] [dict get $geometry divider_w_um] [expr {$k * $r2}]]
+    dict set geometry r1_l_um [dilvec::output::exact_length [dict get $model rppd] [dict get $geometry divider_w_um] [expr {$k * $r2}]]
     dict set geometry rb_l_um 1.0
     foreach pass {1 2 3 4} {
         set point [bias_point $model $geometry $corner [dict get $reference $home current] \
@@ -285,7 +274,7 @@ proc dilvec::reference::Balance {design models geometry corners reference full n
             dilvec::fail [format "with R1/R2 = %.3f the multiplier alone puts the emitter above %g V" \
                 $k [dict get $design emitter_v]]
         }
-        dict set geometry rb_l_um [Length [dict get $model rppd] [dict get $geometry rb_w_um] \
+        dict set geometry rb_l_um [dilvec::output::exact_length [dict get $model rppd] [dict get $geometry rb_w_um] \
             [expr {$drop / [dict get $point feed]}]]
     }
     return $geometry
