@@ -4,9 +4,9 @@ export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
 DILVEC := bin/dilvec
-SCHEMATIC_CELLS := vga polyphase tail_dac current_reference base_bias
+SCHEMATIC_CELLS := vga polyphase tail_dac current_reference base_bias phase_shifter
 BENCH_CELLS := vga
-LAYOUT_CELLS := vga polyphase tail_dac current_reference base_bias
+LAYOUT_CELLS := vga polyphase tail_dac current_reference base_bias phase_shifter
 SOURCES := design/phase_shifter.tcl signoff/phase_shifter.limits.toml $(wildcard lib/dilvec/*.tcl)
 
 .PHONY: all size schematics netlists benches layout views states-schematic vga-faults test signoff clean
@@ -25,10 +25,11 @@ build/sizing.tcl: $(SOURCES)
 # Each writer makes every cell at once, so the files of one writer are one
 # grouped target and a parallel make runs it once.
 SCHEMATIC_FILES := $(SCHEMATIC_CELLS:%=build/xschem/%.sch)
+SYMBOL_FILES := $(filter-out build/xschem/phase_shifter.sym,$(SCHEMATIC_CELLS:%=build/xschem/%.sym))
 NETLIST_FILES := $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
 BENCH_FILES := $(BENCH_CELLS:%=build/benches/%.sp)
 
-$(SCHEMATIC_FILES) &: build/sizing.tcl $(SOURCES)
+$(SCHEMATIC_FILES) $(SYMBOL_FILES) &: build/sizing.tcl $(SOURCES)
 	$(DILVEC) schematics --out build/xschem
 
 $(NETLIST_FILES) &: $(SCHEMATIC_FILES)
@@ -42,7 +43,7 @@ netlists: $(NETLIST_FILES)
 benches: $(BENCH_FILES)
 
 views: schematics netlists benches
-	cp $(SCHEMATIC_CELLS:%=build/xschem/%.sch) xschem/
+	cp $(SCHEMATIC_CELLS:%=build/xschem/%.sch) $(SYMBOL_FILES) xschem/
 	cp $(SCHEMATIC_CELLS:%=build/netlist/%.spice) netlist/
 	cp $(BENCH_CELLS:%=build/benches/%.sp) benches/
 
@@ -56,6 +57,9 @@ build/layout/%.gds: build/sizing.tcl layout/%.tcl layout/common.tcl layout/npn13
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$*.tcl </dev/null
 	test -f $@
+
+# The top cell places the drawn GDS of every other cell.
+build/layout/phase_shifter.gds: $(filter-out build/layout/phase_shifter.gds,$(LAYOUT_CELLS:%=build/layout/%.gds))
 
 # STATES ON THE SCHEMATIC
 # The pair is characterised and the 32 states are chosen and simulated at each

@@ -331,8 +331,9 @@ ngspice within 0.04 LSB. The DNL stays near 0.02 LSB at every corner. The
 largest LV voltage is VDDL itself, across a gate at VDDL and a grounded body
 or source, as a hand count of the cell gives. The outputs are held at
 0.55 V, so the unselected quadrant switch sees only that. In the core the
-emitters of the unselected pair float towards the base voltage, and the
-stress bench of the top cell will cover that case.
+emitters of the unselected pair float towards the base voltage. The stress
+bench of the top cell covers that case, and there too the largest LV
+voltage is VDDL across the sign inverter (doc/phase_shifter.rst).
 
 The sign inverter steers the whole current. The crossed full scale equals
 the straight one to the printed digits, because MQS and MQX are mirror
@@ -378,7 +379,7 @@ the views and the layout and runs the dac_linearity row. The halved MSB
 carries 16 units' worth, so code 32 falls below code 31 and the DNL there is
 about 25 LSB at every corner (25.0, 24.5 and 25.8 LSB at tt, slow_hot and
 fast_cold), and the row fails as it must. The same patch judged on
-phase_states at the top level waits for the top cell
+phase_states at the top level waits for the states bench
 (unbuilt:fault:dac_bit_halved_states).
 
 Open points
@@ -394,5 +395,5 @@ Open points
 - The unit's source potentials were measured on the layout of the previous
   unit size only.
 - The outputs are held at 0.55 V. The stress of the unselected output at
-  the voltage of a floating emitter is left to the stress bench of the top
-  cell.
+  the voltage of a floating emitter is shown by the stress bench of the top
+  cell, whose largest LV voltage stays at VDDL.

@@ -91,20 +91,113 @@ and 13.2 fF. No spiral is drawn or verified here.
 Layout
 ------
 
-The cell is 50.6 um by 32.1 um, and signoff's area figure is 1625 um2. The eight HBTs lie in one row in the order
-I straight, I crossed, Q straight, Q crossed, and the Q half is the mirror
-image of the I half about the vertical centre line, so both paths see the same
-wiring. The collector straps meet LOADP and LOADN on Metal5 along the row.
-COP and CON are stacked on the centre line, so that the I and Q halves reach
-them alike, and the two rppd loads sit on either side of COP. The base buses
-run on Metal4 below the row and each tail has its own Metal3 trunk to its
-port. The npn13G2 devices are the kit's PCell, read into Magic unchanged.
+The cell is 50.6 um by 32.1 um, and signoff's area figure is 1625 um2. The
+eight HBTs lie in one row in the order I straight, I crossed, Q crossed,
+Q straight. The Q half is the mirror image of the I half about the vertical
+centre line, with QP in the place of IP and QN in the place of IN, and the
+collectors mirror alike (LOADP to LOADP). Both paths therefore see the same
+wiring, and the polyphase reaches the two halves over mirror-image routes in
+the top cell. The plan names the row I straight, I crossed, Q straight,
+Q crossed. With that order the Q half mirrored the I half with QN in the
+place of IP, while the polyphase has its I outputs on the left and its Q
+outputs on the right, so its routes to the bases could not be mirror images
+of each other. doc/design_review.rst records the review of this change.
+
+The collector straps meet LOADP and LOADN on Metal5 along the row. COP and CON
+are stacked on the centre line, so that the I and Q halves reach them alike,
+and the two rppd loads sit on either side of COP. COP takes LOADP straight up
+on Metal5, and a Metal4 spine between the collector stacks of the two middle
+devices takes LOADN up to CON. The base buses run on Metal4 below the row (IP
+and QP on the upper level, IN and QN on the lower) and each tail has its own
+Metal3 trunk to its port. The npn13G2 devices are the kit's PCell, read into
+Magic unchanged.
 
 The longest RF route runs from the outermost collector to its cap_cmim, about
 33 um. Magic extracts no inductance, so it is estimated by hand at about
 0.7 pH/um for a 2 um Metal5 line over the substrate, near 23 pH in all. This
 lies in series with part of the collector node only, against 85 pH of the
 shunt inductor.
+
+Wiring resistance
+-----------------
+
+The cell is extracted with wiring resistance (parasitics = "rc"). Magic puts
+no resistance in a wire that touches an npn13G2 terminal, so the extraction
+holds the resistance of the collector wiring to the loads and to the output
+capacitors, but not that of the emitter, base and collector straps up to
+their buses.
+
+The first extraction with wiring resistance, of the layout of commit 69b5cc4,
+failed vga_balance_gain at 0.71 to 0.75 dB against 0.5 dB. LOADN reached CON
+through 3.30 ohm and LOADP reached COP through 0.15 ohm, because one Via1 to
+Via4 cut is 9 ohm in Magic's extraction rules and the spine had about ten cuts
+at each end. In an edited copy of that extraction at tt with 0.15 ohm from
+LOADN to CON, the balance came back to 0.09 dB. The leads of the two load rppd
+were 15.8 and 17.7 ohm, with one or two cuts at each via level.
+
+The spine's via stack on LOADN is now 3 um wide, the stack under CON runs
+3 um up into its plate, and the leads of the loads are as wide as the rppd
+(1.8 um) with via stacks of that width. A spine 2 um wide along its whole
+length gave 0.24 dB, but its coupling to COP moved the peak of the gain at
+slow_hot from 58.0 to 57.6 GHz, so it stays 1 um wide between the collector
+stacks of the two middle devices.
+
+The table gives the worst figure over the three corners, before and after the
+change. The figures of the layout of 69b5cc4 come from ``signoff run --only
+drc,lvs,pex,spec`` of a configuration that holds the vga cell alone with
+parasitics = "rc", and those of this layout from the sign-off named below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - layout of 69b5cc4
+     - this layout
+     - row
+   * - balance_db (dB)
+     - 0.751
+     - 0.303
+     - at most 0.5
+   * - balance_deg (deg)
+     - 0.95
+     - 1.37
+     - at most 4.0
+   * - transconductance over hand value, code 63 (least)
+     - 0.847
+     - 0.847
+     - 0.80 to 0.95
+   * - gain at 60 GHz, code 63 (dB, least)
+     - 4.43
+     - 4.57
+     - at least 0
+   * - peak of the code 63 gain (GHz, lowest)
+     - 58.29
+     - 58.02
+     - 57 to 64
+   * - gain ripple over the band (dB)
+     - 0.66
+     - 0.75
+     - at most 1.0
+   * - twin_i_deg, twin_q_deg (deg)
+     - 0.15, 0.15
+     - 0.24, 0.25
+     - at most 1.0
+   * - path_q_deg (deg)
+     - 0.15
+     - 0.005
+     - at most 1.0
+
+The emitter leads are estimated by hand instead. Under each emitter strap a
+Via2 array of about 36 cuts gives 0.25 ohm, and the Metal3 strap and tail bar
+add about 0.15 ohm up to the middle of the pair. The kit's PCell adds its own
+Metal1 and Via1 to the emitter's Metal2, which the estimate does not cover, so
+we take 0.7 ohm in each emitter lead. At full scale gm is 77 mS and gm re is
+1.1, so 0.7 ohm scales gm/(1 + gm re) by (1 + 1.1)/(1 + 1.1 + 0.054) = 0.975,
+and the code 63 ratio of 0.854 at tt falls to 0.833 by hand. An edited copy of
+the extraction with 0.7 ohm in series with each emitter gave 0.836, 0.832 and
+0.836 at tt, slow_hot and fast_cold (0.864, 0.859 and 0.866 at code 32), so
+vga_gm_ratio_full holds with the leads. The third design review's 3 ohm, which
+would take the ratio near 0.77, is not what the drawn straps give.
 
 Bench
 -----
@@ -121,8 +214,10 @@ inputs alike from 50 ohm per side (see Pairs alone below). The gain is
 30 MHz. Its hand value is gm/(1 + gm re) with gm = (It/2)/VT and re from the
 kit's npn13G2 card at the corner's vbic_re and temperature.
 
-The figures below come from the sign-off in a run of .ci/run on a clean clone
-of commit 47f59c8, on the extraction of the layout that it built.
+The figures below come from the sign-off of this layout with wiring
+resistance, ``signoff run signoff/phase_shifter.toml`` on the tree of the
+change that drew the top cell, before its commit (the run of the stress
+figures in doc/phase_shifter.rst).
 
 .. list-table::
    :header-rows: 1
@@ -148,23 +243,23 @@ of commit 47f59c8, on the extraction of the layout that it built.
      - 39.7
      -
    * - gain at 60 GHz, code 8 (dB)
-     - -4.26
-     - -6.30
-     - -1.91
+     - -4.31
+     - -6.37
+     - -1.94
      -
    * - gain at 60 GHz, code 32 (dB)
-     - 4.06
-     - 1.93
-     - 6.40
+     - 4.01
+     - 1.87
+     - 6.37
      -
    * - gain at 60 GHz, code 63 (dB)
-     - 6.82
-     - 4.63
-     - 9.16
+     - 6.77
+     - 4.57
+     - 9.13
      - at least 0
    * - phase spread, codes 8 to 63 (deg)
      - 8.30
-     - 8.44
+     - 8.45
      - 7.81
      - at most 15
    * - peak of the code 63 gain (GHz)
@@ -173,8 +268,8 @@ of commit 47f59c8, on the extraction of the layout that it built.
      - 61.5
      - 57 to 64
    * - gain ripple over 57 to 64 GHz (dB)
-     - 0.42
-     - 0.76
+     - 0.41
+     - 0.75
      - 0.59
      - at most 1.0
 
@@ -225,8 +320,7 @@ each at 60 GHz.
      - worst over the four pairs of the magnitude of v(OUTP)/v(OUTN) in dB,
        and of the distance of its phase from 180 deg
 
-The values below come from ``signoff run signoff/phase_shifter.toml --only
-spec -v`` on the extraction of the layout, run on commit e85398d.
+The values below come from the same sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -237,48 +331,48 @@ spec -v`` on the extraction of the layout, run on commit e85398d.
      - fast_cold
      - row
    * - ratio_ix_db (dB)
-     - -0.014
-     - -0.012
-     - -0.014
+     - -0.010
+     - -0.006
+     - -0.013
      - -0.25 to 0.25
    * - ratio_qs_db (dB)
-     - -0.014
-     - -0.012
-     - -0.014
+     - 0.000
+     - 0.000
+     - 0.001
      - -0.25 to 0.25
    * - ratio_qx_db (dB)
-     - 0.000
-     - 0.000
-     - 0.000
+     - -0.010
+     - -0.006
+     - -0.013
      - -0.25 to 0.25
    * - twin_i_deg (deg)
-     - 0.091
-     - 0.052
-     - 0.150
+     - 0.191
+     - 0.167
+     - 0.237
      - at most 1.0
    * - twin_q_deg (deg)
-     - 0.091
-     - 0.052
-     - 0.150
+     - 0.196
+     - 0.170
+     - 0.245
      - at most 1.0
    * - path_q_deg (deg)
-     - 0.091
-     - 0.052
-     - 0.150
+     - 0.004
+     - 0.002
+     - 0.005
      - at most 1.0
    * - balance_db (dB)
-     - 0.084
-     - 0.072
-     - 0.111
+     - 0.303
+     - 0.301
+     - 0.301
      - at most 0.5
    * - balance_deg (deg)
-     - 1.99
-     - 1.94
-     - 1.98
+     - 1.27
+     - 1.37
+     - 1.09
      - at most 4.0
 
-The Q half of the layout is the mirror image of the I half, so Q crossed
-matches I straight and Q straight matches I crossed to within rounding. On the
+The Q half of the layout is the mirror image of the I half, so Q straight
+matches I straight and Q crossed matches I crossed to within rounding. On the
 schematic with 21.9 fF on each collector node every figure of the table stays
 under 1e-9 at the three corners.
 
@@ -378,13 +472,15 @@ ratio and twin rows may miss. A swapped pair also spoils the cancellation of
 its input's Cbc feedthrough in the fixtures where it is off, so it moves the
 figures of the other pairs as well.
 
-The 2 deg of balance_deg on the extraction comes from the two collector
-nodes. In build/extracted/vga.spice (``signoff extract``) LOADP has 8.86 fF to
-VSS and LOADN 7.59 fF, because LOADP rises straight to COP while LOADN reaches
-CON over the Metal4 spine. The tank holds about 82 fF at 60 GHz with a loaded
-Q of 2.5, so the 1.27 fF difference detunes the two halves by Q times
-1.27/82 = 0.039 rad, or 2.2 deg by hand. The differential gain hardly sees
-it, and the layout of the top cell can even the two nodes out.
+The imbalance of the outputs on the extraction comes from the two collector
+nodes. LOADN reaches CON through 2.11 ohm and LOADP reaches COP through
+0.15 ohm, solved on the resistor network of the extraction, and that sets most
+of balance_db (see Wiring resistance). In the extraction LOADP also has
+8.88 fF to VSS and LOADN 7.84 fF, because LOADP rises straight to COP while
+LOADN reaches CON over the Metal4 spine. The tank holds about 82 fF at 60 GHz
+with a loaded Q of 2.5, so the 1.04 fF difference detunes the two halves by
+Q times 1.04/82 = 0.032 rad, or 1.8 deg by hand, against 1.1 to 1.4 deg of
+balance_deg.
 
 The fault q_crossed_collectors_swapped of signoff/phase_shifter.toml guards
 these rows. It connects XQQX1 to LOADP and XQQX2 to LOADN in dilvec's

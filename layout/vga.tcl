@@ -13,6 +13,7 @@ set load_space 2.0   ;# between LOADP and LOADN, against their coupling
 set base 0.3         ;# base straps, Metal2
 set base_bus 1.0     ;# IP IN QP QN buses, Metal4
 set spine 1.0        ;# LOADN riser to CON, Metal4
+set spine_foot 3.0   ;# its via stack on LOADN
 set output 2.0       ;# OUTP and OUTN, TopMetal1
 set gap 0.6          ;# clearance between neighbouring wires
 
@@ -35,7 +36,7 @@ proc turned {pcell_box x0 mirror} {
 }
 
 proc build {} {
-    global here out sizing npn strap emitter tail load load_space base base_bus spine output gap
+    global here out sizing npn strap emitter tail load load_space base base_bus spine spine_foot output gap
 
     source build/sizing.tcl
     file mkdir $out
@@ -53,12 +54,14 @@ proc build {} {
     set ring $npn(ring_width)
 
     # ROW
-    # Neighbours share one ring, and the ring between QIX2 and QQS1 sits on the centre line.
+    # Neighbours share one ring, and the ring between QIX2 and QQX2 sits on the centre line.
+    # The Q half is the mirror image of the I half with QP in the place of IP, so the
+    # polyphase reaches both halves over mirror-image routes.
     set pitch [expr {$r_y2 - $r_y1 - $ring}]
     set inner [expr {$ring / 2.0 - $r_y2}]
     set devices {
         QIS1 LOADP IP TAIL_IS  QIS2 LOADN IN TAIL_IS  QIX1 LOADN IP TAIL_IX  QIX2 LOADP IN TAIL_IX
-        QQS1 LOADP QP TAIL_QS  QQS2 LOADN QN TAIL_QS  QQX1 LOADN QP TAIL_QX  QQX2 LOADP QN TAIL_QX
+        QQX2 LOADP QN TAIL_QX  QQX1 LOADN QP TAIL_QX  QQS2 LOADN QN TAIL_QS  QQS1 LOADP QP TAIL_QS
     }
     set index 0
     foreach {name collector input tail_net} $devices {
@@ -77,9 +80,9 @@ proc build {} {
     set tail_top $e_x1
     set tail_bottom [expr {$tail_top - $tail}]
     dict set bus IP [list [expr {$tail_bottom - $gap - $base_bus}] [expr {$tail_bottom - $gap}]]
-    dict set bus QN [dict get $bus IP]
+    dict set bus QP [dict get $bus IP]
     dict set bus IN [list [expr {$tail_bottom - 2 * ($gap + $base_bus)}] [expr {$tail_bottom - 2 * $gap - $base_bus}]]
-    dict set bus QP [dict get $bus IN]
+    dict set bus QN [dict get $bus IN]
     # The load buses run past the emitters' ends, clear of the emitter straps.
     set y1 [expr {$e_x2 + $gap}]
     dict set bus LOADN [list $y1 [expr {$y1 + $load}]]
@@ -191,17 +194,19 @@ proc build {} {
         set rail_y1 [expr {[lindex [box values] 3] + $gap}]
     }
     set rail_y2 [expr {$rail_y1 + 1.0}]
+    # Each lead is as wide as the rppd's head, since a single via cut is 9 ohm.
+    set lead [expr {$sizing(vga.rload.w_um) / 2.0 - 0.1}]
     foreach {name net} {RLP LOADP RLN LOADN} {
         lassign [dict get $bus $net] y1 y2
         findlabel $name/R2
         lassign [box values] x y
-        stack 2 3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
-        paint_box metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y
-        stack 3 5 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        stack 2 3 [expr {$x - $lead}] [expr {$y - 0.15}] [expr {$x + $lead}] [expr {$y + 0.15}]
+        paint_box metal3 [expr {$x - $lead}] $y1 [expr {$x + $lead}] $y
+        stack 3 5 [expr {$x - $lead}] $y1 [expr {$x + $lead}] $y2
         findlabel $name/R1
         lassign [box values] x y
-        paint_box metal2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $rail_y2
-        stack 2 3 [expr {$x - 0.3}] $rail_y1 [expr {$x + 0.3}] $rail_y2
+        paint_box metal2 [expr {$x - $lead}] $y [expr {$x + $lead}] $rail_y2
+        stack 2 3 [expr {$x - $lead}] $rail_y1 [expr {$x + $lead}] $rail_y2
     }
     paint_box metal3 [expr {-$offset - 0.5}] $rail_y1 [expr {$offset + 0.5}] $rail_y2
     label_box VCC metal3 [expr {-$offset - 0.5}] $rail_y1 [expr {-$offset + 0.5}] $rail_y2
@@ -209,6 +214,9 @@ proc build {} {
     # OUTPUT CAPACITORS
     # Both sit on the centre line, so that the I and Q halves reach them alike. COP takes
     # LOADP straight up, and a Metal4 spine under LOADP and COP takes LOADN up to CON.
+    # A single via cut is 9 ohm, so the spine's ends have long via stacks, to keep the
+    # resistance of the LOADN side near that of the LOADP side. A wider spine lowers the
+    # tank's centre by its coupling to COP.
     set cap_y1 $parts_bottom
     set x1 [expr {-$spine / 2.0}]
     set x2 [expr {$spine / 2.0}]
@@ -224,9 +232,10 @@ proc build {} {
             paint_box metal5 $x1 [lindex [dict get $bus LOADP] 0] $x2 [expr {$cap_y1 + $gap}]
         } else {
             lassign [dict get $bus LOADN] y1 y2
-            paint_box metal4 $x1 $y1 $x2 $cap_y1
-            stack 4 5 $x1 $y1 $x2 $y2
-            stack 4 5 $x1 [expr {$cap_y1 - 2 * $gap}] $x2 [expr {$cap_y1 + $gap}]
+            set top [expr {$cap_y1 + 3.0}]
+            paint_box metal4 $x1 $y1 $x2 $top
+            stack 4 5 [expr {-$spine_foot / 2.0}] $y1 [expr {$spine_foot / 2.0}] $y2
+            stack 4 5 $x1 [expr {$cap_y1 - 2 * $gap}] $x2 $top
         }
         set middle [expr {($cap_y1 + $cap_y2) / 2.0}]
         set end [expr {$side * ($cap_x2 + $output)}]

@@ -770,6 +770,6 @@ namespace eval ::dac_test {
     test dac-16.3 {a bench that dilvec does not have, or none, fails with the usage} -body {
         list [failure {dilvec::bench::command [project] vga --corner tt}] [failure {dilvec::bench::command [project]}] \
             [failure {dilvec::dac::run [project] polyphase --corner tt}]
-    } -result {{DILVEC {usage: dilvec bench polyphase|dac|reference ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench polyphase|dac|reference ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}}}
+    } -result {{DILVEC {usage: dilvec bench polyphase|dac|reference|stress ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench polyphase|dac|reference|stress ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}} {DILVEC {usage: dilvec bench dac ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?}}}
 }
 namespace delete ::dac_test

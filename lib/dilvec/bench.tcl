@@ -46,7 +46,8 @@ proc dilvec::bench::command {root args} {
         polyphase {dilvec::quadrature::run $root {*}$args}
         dac {dilvec::dac::run $root {*}$args}
         reference {dilvec::reference::run $root {*}$args}
-        default {dilvec::fail "usage: dilvec bench polyphase|dac|reference ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"}
+        stress {dilvec::stress::run $root {*}$args}
+        default {dilvec::fail "usage: dilvec bench polyphase|dac|reference|stress ?--corner NAME? ?--out DIR? ?--header FILE? ?--netlist FILE?"}
     }
 }
 

@@ -6,7 +6,7 @@ namespace eval dilvec {
         benches    {bench::run       "ngspice benches of every cell"}
         characterise {pair::run      "four-port matrices of one vga pair against its code, at one corner"}
         states     {states::run      "code search and the 32 states on the schematic at one corner"}
-        bench      {bench::command   "a bench that signoff runs at one corner: polyphase, dac or reference"}
+        bench      {bench::command   "a bench that signoff runs at one corner: polyphase, dac, reference or stress"}
     }
 }
 

@@ -32,7 +32,7 @@ corner (doc/polyphase.rst).
 time to the vga schematic, runs the vga bench on each at tt and prints which
 vga rows catch it (doc/vga.rst).
 
-signoff runs four benches on the extracted cells at every corner. The vga
+signoff runs five benches on the extracted cells at every corner. The vga
 bench is benches/vga.sp. The polyphase bench is the command `bin/dilvec bench
 polyphase`, which simulates the polyphase loaded by the vga and prints its
 I/Q balance beside dilvec's prediction (doc/polyphase.rst). The dac bench is
@@ -43,7 +43,11 @@ largest LV terminal voltage and the gap to dilvec's DAC model
 bench is the command `bin/dilvec bench reference`, which runs the current
 reference and the base bias together, with DAC diodes and one vga device as
 their load, over the supply range and from two supply ramps
-(doc/current_reference.rst).
+(doc/current_reference.rst). The stress bench is the command `bin/dilvec
+bench stress`, which runs the operating point of the extracted top cell at the
+codes 0, 32 and 63 of both signs on each DAC and prints the largest voltage
+across two terminals of any sg13_lv device and the largest VCE of any npn13G2
+(doc/phase_shifter.rst).
 
 `make signoff` runs the sign-off after the main job. CI runs `bash .ci/run`,
 which installs what it uses, builds every view, runs the tests, the states
@@ -66,11 +70,11 @@ collide (tests/layout.test).
 
 | cell | state |
 | --- | --- |
-| vga | sized, drawn and signed off for DRC, LVS and extraction |
+| vga | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance |
 | polyphase | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, the 32 states shown on the schematic |
 | tail_dac | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, its bench on the extraction |
 | current_reference, base_bias | sized, drawn and signed off for DRC, LVS and extraction with wiring resistance, their bench on the extraction |
-| phase_shifter | not built yet (signoff/pending) |
+| phase_shifter | the top cell of all five, drawn and signed off for DRC, LVS and extraction with wiring resistance, its stress bench on the extraction; the states bench is not built yet (signoff/pending) |
 
 ## Files
 
@@ -83,6 +87,6 @@ collide (tests/layout.test).
 | benches | ngspice benches written by dilvec |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | tcltest files, with inputs in cases, fixtures and faults |
-| doc | design review, cell notes with their figures (vga.rst, polyphase.rst, tail_dac.rst, current_reference.rst) |
+| doc | design review, cell notes with their figures (vga.rst, polyphase.rst, tail_dac.rst, current_reference.rst, phase_shifter.rst) |
 
 build/ holds everything made from these and is never committed.
