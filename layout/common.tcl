@@ -101,6 +101,30 @@ proc npn_device {cell nx} {
     gds read $out/${cell}_npn.gds
 }
 
+# VGA ROW
+# Place of device index 0 to 7 in the vga's row, as the x of its origin and whether it is
+# mirrored (the I half, 0 to 3). Neighbours share one ring, and the ring between devices 3
+# and 4 sits on the centre line. vga.tcl places the devices by it, and the top cell finds
+# the bases by it.
+proc vga_row_place {index} {
+    global npn
+    lassign $npn(ring) - r_y1 - r_y2
+    set pitch [expr {$r_y2 - $r_y1 - $npn(ring_width)}]
+    set inner [expr {$npn(ring_width) / 2.0 - $r_y2}]
+    set mirror [expr {$index < 4}]
+    set x0 [expr {$mirror ? $inner - (3 - $index) * $pitch : -$inner + ($index - 4) * $pitch}]
+    return [list $x0 $mirror]
+}
+
+# x of the middle of a device's base strip in the vga's row
+proc vga_base_x {index} {
+    global npn
+    lassign [vga_row_place $index] x0 mirror
+    lassign $npn(base) - b_y1 - b_y2
+    set middle [expr {($b_y1 + $b_y2) / 2.0}]
+    return [expr {$mirror ? $x0 + $middle : $x0 - $middle}]
+}
+
 # MULTI-FINGER MOS
 # Source and drain strips of a device of nf fingers, left to right, as x positions
 proc strips {name nf} {

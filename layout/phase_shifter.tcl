@@ -164,7 +164,7 @@ proc meander {x1 x2 y width legs rise} {
 
 proc build {} {
     global here out margin lane side_lane column_gap channel tail tail_space line line_pitch
-    global logic_supply iref load output supply ground_bus strap gap meander_legs jumper
+    global logic_supply iref load output supply ground_bus strap gap meander_legs jumper npn
 
     file mkdir $out
     file delete $out/phase_shifter_magic.gds $out/phase_shifter.gds
@@ -284,15 +284,11 @@ proc build {} {
     # and drops to Metal4 there on a pad tall enough for two TopVia1 cuts. Each bus is tapped
     # midway between the bases of the straight pair and its crossed twin, so that both see
     # the same bus resistance (Magic extracts none on a net of npn13G2 bases). The tap lies
-    # where vga.tcl puts the devices. IP reaches its tap over IN on TopMetal2.
+    # where vga.tcl puts the devices: IP between QIS1 and QIX1 (0 and 2), IN between QIS2
+    # and QIX2 (1 and 3). IP reaches its tap over IN on TopMetal2.
     source $out/vga_npn.tcl
-    lassign $npn(ring) - r_y1 - r_y2
-    lassign $npn(base) - b_y1 - b_y2
-    set pitch [expr {$r_y2 - $r_y1 - $npn(ring_width)}]
-    set inner [expr {$npn(ring_width) / 2.0 - $r_y2}]
-    set base_middle [expr {($b_y1 + $b_y2) / 2.0}]
-    dict set tap IP [expr {$inner - 2 * $pitch + $base_middle}]
-    dict set tap IN [expr {$inner - $pitch + $base_middle}]
+    dict set tap IP [expr {([vga_base_x 0] + [vga_base_x 2]) / 2.0}]
+    dict set tap IN [expr {([vga_base_x 1] + [vga_base_x 3]) / 2.0}]
     set width [expr {[lindex [pin XPOLY IP] 2] - [lindex [pin XPOLY IP] 0]}]
     set jog_y1 [expr {$poly_top + $gap}]
     set jog_y2 [expr {$jog_y1 + $jumper}]

@@ -54,19 +54,15 @@ proc build {} {
     set ring $npn(ring_width)
 
     # ROW
-    # Neighbours share one ring, and the ring between QIX2 and QQX2 sits on the centre line.
     # The Q half is the mirror image of the I half with QP in the place of IP, so the
     # polyphase reaches both halves over mirror-image routes.
-    set pitch [expr {$r_y2 - $r_y1 - $ring}]
-    set inner [expr {$ring / 2.0 - $r_y2}]
     set devices {
         QIS1 LOADP IP TAIL_IS  QIS2 LOADN IN TAIL_IS  QIX1 LOADN IP TAIL_IX  QIX2 LOADP IN TAIL_IX
         QQX2 LOADP QN TAIL_QX  QQX1 LOADN QP TAIL_QX  QQS2 LOADN QN TAIL_QS  QQS1 LOADP QP TAIL_QS
     }
     set index 0
     foreach {name collector input tail_net} $devices {
-        set mirror [expr {$index < 4}]
-        set x0 [expr {$mirror ? $inner - (3 - $index) * $pitch : -$inner + ($index - 4) * $pitch}]
+        lassign [vga_row_place $index] x0 mirror
         box [um $x0] 0 [um $x0] 0
         getcell $npn(cell) [expr {$mirror ? "270h" : "270"}] child 0 0 parent [um $x0] 0
         identify $name

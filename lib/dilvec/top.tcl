@@ -199,26 +199,9 @@ proc dilvec::top::read {text} {
     set ports {}
     set devices {}
     set state before
-
-    # continuation lines joined to the line they continue, which keeps its number
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-        } else {
-            lappend lines [list $number $line]
-        }
-    }
-
-    foreach entry $lines {
-        lassign $entry number line
-        set fields [regexp -all -inline {\S+} $line]
+    foreach statement [dilvec::kit::statements $text] {
+        set fields [regexp -all -inline {\S+} $statement]
         set word [string tolower [lindex $fields 0]]
-        if {$line eq "" || [string match {\**} $line]} {
-            continue
-        }
         if {$state eq "before" && $word eq ".subckt" && [llength $fields] >= 3} {
             set name [lindex $fields 1]
             set ports [lrange $fields 2 end]
@@ -232,13 +215,13 @@ proc dilvec::top::read {text} {
         if {$state eq "inside" && [string index $word 0] eq "x" && [llength $fields] >= 3} {
             set instance [lindex $fields 0]
             if {[dict exists $devices $instance]} {
-                dilvec::fail "top netlist line $number: a second instance $instance"
+                dilvec::fail "the top netlist holds a second instance $instance"
             }
             dict set devices $instance [list [lindex $fields end] [lrange $fields 1 end-1]]
             continue
         }
         if {$state ne "after"} {
-            dilvec::fail "top netlist line $number is not an instance of a cell: $line"
+            dilvec::fail "the top netlist holds '$statement', which is not an instance of a cell"
         }
     }
     if {$state ne "after"} {
