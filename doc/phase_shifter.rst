@@ -60,7 +60,8 @@ Ports
      - collector nodes, where the external shunt inductors return to VCC
    * - D_I0 to D_I5, D_Q0 to D_Q5
      - in
-     - magnitude codes of the I and Q DACs (D_I[5:0], D_Q[5:0]), VDDL logic
+     - magnitude codes of the I and Q DACs (D_I[5:0], D_Q[5:0]), VDDL logic,
+       set from the trim table of the part itself
    * - S_I, S_Q
      - in
      - sign bits, 1 selects the crossed pair

@@ -7,7 +7,9 @@ weights, and binary-weighted tail-current DACs with quadrant switches set the
 weights. The tool reads the design targets in design/phase_shifter.tcl,
 sizes every cell from its equations, writes the xschem schematics and the
 ngspice benches, and will write the trim table of I and Q codes for the 32
-states.
+states. Each part is trimmed on its own, and its table holds for that part
+alone. A table made on a tt part and used unchanged on a slow_hot or
+fast_cold part fails phase_states and rms_phase_error.
 
 ## Commands
 
